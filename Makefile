@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------
+# Makefile  logic build, tests and sign-off
+# ------------------------------------------------------------------
+
+IVERILOG = iverilog -g2012 -Wall
+CONFIG   = signoff/thefloatcdc.toml
+
+all: build/cal_sar.vvp
+
+build/cal_sar.vvp: rtl/cal_sar.sv
+	mkdir -p build
+	$(IVERILOG) -s cal_sar -o $@ rtl/cal_sar.sv
+
+logic:
+	scripts/logic_bench.sh
+
+gmid:
+	python3 scripts/gmid.py
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+demo: all
+	scripts/demo.sh
+
+clean:
+	rm -rf build
+
+.PHONY: all logic gmid test signoff check demo clean

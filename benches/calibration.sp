@@ -1,0 +1,49 @@
+calibration bench: supply ramp, reset release, SAR search of the zoom code
+* ------------------------------------------------------------------
+* calibration.sp  zoom code locked after power-up
+* ------------------------------------------------------------------
+
+.param vdd=1.2 csig=0.6p cstand=2.5p cpin=2p pch0=0
+.csparam csig=csig
+.csparam cstand=cstand
+.include harness.spice
+
+* ------------------------------------------------------------------
+* Supply ramp, reset released at its end, code not forced
+* ------------------------------------------------------------------
+
+VSUP vsup 0 PWL(0 0 5u {vdd})
+RSUP vsup vdd 0.2                         $ package and bond wire
+VRST rsts 0 PWL(0 0 5u 0 5.001u {vdd})
+RRST rsts rstn 1k
+RFRC force 0 1k
+RFC0 fc0 0 1k
+RFC1 fc1 0 1k
+RFC2 fc2 0 1k
+RFC3 fc3 0 1k
+RFC4 fc4 0 1k
+
+* ------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------
+
+.meas tran tdone when v(done)='0.5*vdd' rise=1
+.meas tran vc0 find v(code0) at=239.5u
+.meas tran vc1 find v(code1) at=239.5u
+.meas tran vc2 find v(code2) at=239.5u
+.meas tran vc3 find v(code3) at=239.5u
+.meas tran vc4 find v(code4) at=239.5u
+.meas tran lock_time_us param='(tdone-5u)*1e6'
+.meas tran locked_code  param='floor(vc0/vdd+0.5)+2*floor(vc1/vdd+0.5)+4*floor(vc2/vdd+0.5)+8*floor(vc3/vdd+0.5)+16*floor(vc4/vdd+0.5)+0*tdone'
+.meas tran min_density  param='(csig+cstand+cpin+locked_code*1e-6*izu)/(-4e-6*ifbu)'
+
+.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bit) v(xdut.rst) i(VTF) i(VTZ)
+.tran 10n 240u 0 100n
+
+.control
+if (csig < 0) | (cstand < 0)
+  echo "Error: a sensor capacitance is negative"
+  quit 1
+end
+run
+.endc

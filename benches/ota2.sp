@@ -1,0 +1,204 @@
+ota2 loop gain and DC gain of the second integrator
+* ------------------------------------------------------------------
+* ota2.sp  integ2 loop broken at FBP and FBN
+* ------------------------------------------------------------------
+
+.param vdd=1.2
+
+.include ../circuits/bias.spice
+.include ../circuits/integ2.spice
+
+* ------------------------------------------------------------------
+* Supply, reference and bias
+* ------------------------------------------------------------------
+
+VDD  vdd 0 {vdd}
+IREF vdd iref 10u
+RREF vdd iref 10Meg
+XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
+VCMP icmp 0 0.4                            $ stands for the comparator diode
+
+* ------------------------------------------------------------------
+* Static phases through 100 ohm, state A, K1 high, CMRST high
+* ------------------------------------------------------------------
+
+VK1   k1s   0 {vdd}
+VK1B  k1bs  0 0
+VK2   k2s   0 0
+VK2B  k2bs  0 {vdd}
+VCA   cas   0 {vdd}
+VCAB  cabs  0 0
+VCB   cbs   0 0
+VCBB  cbbs  0 {vdd}
+VRST  rsts  0 0
+VRSTB rstbs 0 {vdd}
+VCMR  cmrs  0 {vdd}
+RK1   k1s   k1    100
+RK1B  k1bs  k1b   100
+RK2   k2s   k2    100
+RK2B  k2bs  k2b   100
+RCA   cas   ca    100
+RCAB  cabs  cab   100
+RCB   cbs   cb    100
+RCBB  cbbs  cbb   100
+RRST  rsts  rst   100
+RRSTB rstbs rstb  100
+RCMR  cmrs  cmrst 100
+
+* ------------------------------------------------------------------
+* Integrator and its loads
+* ------------------------------------------------------------------
+
+XDUT inp inn outp outn fbp fbn cmrst k1 k1b k2 k2b ca cab cb cbb rst rstb vcm pb1 pb2 nb1 nb2 vdd 0 integ2
+
+* OTA1 outputs at rest
+RINP vcm inp 1k
+RINN vcm inn 1k
+
+* outputs: adder 0.5 pF and wire 0.2 pF
+COUP outp 0 0.7p
+COUN outn 0 0.7p
+
+* ------------------------------------------------------------------
+* Loop break
+* ------------------------------------------------------------------
+
+* Middlebrook injection at FBP and FBN: a differential voltage source
+* and a differential current source, one AC run each. The inductors
+* close the loop at DC only. The summing nodes are inside integ2 and
+* have no other DC path, so they are reached by their flattened names.
+VIP  xp  outp DC 0 AC 0.5
+VIN  xn  outn DC 0 AC -0.5
+VMP  xp  fbp  0
+VMN  xn  fbn  0
+IIP  0   xp   DC 0 AC 0
+IIN  0   xn   DC 0 AC 0
+LDCP xdut.sp fbp 1e12
+LDCN xdut.sn fbn 1e12
+
+.control
+set noaskquit
+
+* ------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------
+
+op
+let out_cm_v = (v(outp)+v(outn))/2
+let out_cm_error_mv = 1000*(out_cm_v-v(vcm))
+let tail_vsd_v = v(vdd)-v(xdut.xota.tail)
+let tail_margin_v = tail_vsd_v-@n.xdut.xota.xmt.nsg13_lv_pmos[vdss]
+let gm_input_ms = 1000*@n.xdut.xota.xm1.nsg13_lv_pmos[gm]
+let tail_current_ua = 1e6*@n.xdut.xota.xmt.nsg13_lv_pmos[ids]
+let fold_v = v(xdut.xota.fp)
+print out_cm_v out_cm_error_mv tail_vsd_v tail_margin_v gm_input_ms tail_current_ua fold_v
+let xhalf = 0.182*v(vdd)
+let xnhalf = -xhalf
+set xpos = "$&xhalf"
+set xneg = "$&xnhalf"
+let vdd_now = v(vdd)
+set vdd_v = "$&vdd_now"
+
+* ------------------------------------------------------------------
+* Loop gain while transferring in K1
+* ------------------------------------------------------------------
+
+* voltage injection; the OTA gain is read directly at 1 Hz
+ac dec 20 1 1g
+let tv = -(v(outp)-v(outn))/(v(xp)-v(xn))
+let aol_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
+let gain_1hz = 0
+meas ac gain_1hz find aol_db at=1
+
+* current injection, then Middlebrook's combination
+alter @vip[acmag] = 0
+alter @vin[acmag] = 0
+alter @iip[acmag] = 0.5
+alter @iin[acmag] = -0.5
+ac dec 20 1 1g
+let ri = (i(vip)-i(vin))/(i(vmp)-i(vmn))
+let t = (ac1.tv*ri-1)/(ac1.tv+ri+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let crossing_k1 = 0
+let phase_k1 = -999
+meas ac crossing_k1 when tdb=0 fall=1
+meas ac phase_k1 find tph when tdb=0 fall=1
+
+* ------------------------------------------------------------------
+* Loop gain while holding in K2
+* ------------------------------------------------------------------
+
+* the sampling pair leaves the summing nodes, so the feedback factor
+* rises from about 0.55 to 0.75
+alter vk1 dc = 0
+alter vk1b dc = $vdd_v
+alter vk2 dc = $vdd_v
+alter vk2b dc = 0
+op
+ac dec 20 1 1g
+let ri = (i(vip)-i(vin))/(i(vmp)-i(vmn))
+alter @vip[acmag] = 0.5
+alter @vin[acmag] = -0.5
+alter @iip[acmag] = 0
+alter @iin[acmag] = 0
+ac dec 20 1 1g
+let tv = -(v(outp)-v(outn))/(v(xp)-v(xn))
+let t = (tv*ac3.ri-1)/(tv+ac3.ri+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let crossing_k2 = 0
+let phase_k2 = -999
+meas ac crossing_k2 when tdb=0 fall=1
+meas ac phase_k2 find tph when tdb=0 fall=1
+
+* ------------------------------------------------------------------
+* OTA gain at the peak X1 swing
+* ------------------------------------------------------------------
+
+* the DC offsets of the injection sources move (OUTP - OUTN) to
+* +-0.364 vdd, which is 0.48 V at 1.32 V
+alter vip dc = $xneg
+alter vin dc = $xpos
+op
+let x1_pos_v = v(outp)-v(outn)
+print x1_pos_v
+ac lin 1 1 1
+let dc_gain_x1_pos_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
+print dc_gain_x1_pos_db
+alter vip dc = $xpos
+alter vin dc = $xneg
+op
+let x1_neg_v = v(outp)-v(outn)
+print x1_neg_v
+ac lin 1 1 1
+let dc_gain_x1_neg_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
+print dc_gain_x1_neg_db
+
+* ------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------
+
+if ac1.gain_1hz > 0
+  let dc_gain_db = ac1.gain_1hz
+  print dc_gain_db
+end
+if ac2.crossing_k1 > 0
+  if ac2.phase_k1 > -360
+    let phase_margin_k1_deg = 180+ac2.phase_k1
+    let crossing_k1_mhz = ac2.crossing_k1/1e6
+    print phase_margin_k1_deg crossing_k1_mhz
+    if ac4.crossing_k2 > 0
+      if ac4.phase_k2 > -360
+        let phase_margin_k2_deg = 180+ac4.phase_k2
+        let crossing_k2_mhz = ac4.crossing_k2/1e6
+        print phase_margin_k2_deg crossing_k2_mhz
+        let phase_margin_deg = min(phase_margin_k1_deg, phase_margin_k2_deg)
+        print phase_margin_deg
+      end
+    end
+  end
+end
+.endc
+
+.end

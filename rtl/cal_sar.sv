@@ -1,0 +1,114 @@
+// ------------------------------------------------------------------
+// cal_sar.sv  zoom calibration SAR and integrator reset
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       bit_in,
+    input  logic       force_en,
+    input  logic [4:0] force_code,
+    output logic [4:0] zoom,
+    output logic       int_rst,
+    output logic       done
+);
+
+    // Two of the 24 start-up cycles pass in the release synchronizer.
+    localparam int STARTUP   = 22;
+    localparam int RESET     = 4;
+    localparam int STEP      = 40;
+    localparam int THRESHOLD = 357;
+
+    logic [1:0] release_sync;
+    logic       run;
+    logic [5:0] count;
+    logic [4:0] code;
+    logic [4:0] trial;
+    logic       hold;
+    logic       locked;
+    logic [5:0] first;
+    logic [9:0] second;
+    logic       bit_high;
+    logic [5:0] first_next;
+    logic [9:0] second_next;
+
+    // release synchronizer
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], !force_en};
+    end
+
+    assign run = release_sync[1];
+
+    // An unknown bit must never reach the count, so X and Z read as zero.
+    always_comb begin
+        bit_high = 1'b0;
+        if (bit_in == 1'b1)
+            bit_high = 1'b1;
+    end
+
+    // incremental second-order weighting
+    assign first_next  = first + {5'd0, bit_high};
+    assign second_next = second + {4'd0, first_next};
+
+    // start-up, then five steps of reset and counted cycles
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count  <= '0;
+            code   <= '0;
+            trial  <= '0;
+            hold   <= 1'b1;
+            locked <= 1'b0;
+            first  <= '0;
+            second <= '0;
+        end else if (!run) begin
+            count  <= '0;
+            code   <= '0;
+            trial  <= '0;
+            hold   <= 1'b1;
+            locked <= 1'b0;
+            first  <= '0;
+            second <= '0;
+        end else if (!locked) begin
+            count <= count + 6'd1;
+
+            // Only a bit sampled while the integrators were already released is counted.
+            if (!hold) begin
+                first  <= first_next;
+                second <= second_next;
+            end
+
+            if (trial == 5'd0) begin
+                if (count == 6'(STARTUP - 1)) begin
+                    count <= '0;
+                    trial <= 5'b10000;
+                end
+            end else begin
+                if (count == 6'(RESET - 1))
+                    hold <= 1'b0;
+
+                if (count == 6'(STEP - 1)) begin
+                    if (second_next >= 10'(THRESHOLD))
+                        code <= code | trial;
+                    count  <= '0;
+                    trial  <= trial >> 1;
+                    first  <= '0;
+                    second <= '0;
+                    if (trial[0])
+                        locked <= 1'b1;
+                    else
+                        hold <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // Under FORCE the outputs follow the pins at once, so RSTN and FORCE must move between cycles.
+    assign zoom    = force_en ? force_code : (code | trial);
+    assign int_rst = force_en ? !rst_n : hold;
+    assign done    = locked && !force_en;
+
+endmodule

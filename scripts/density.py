@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# density.py  decimated bit density of a modulator run
+# ------------------------------------------------------------------
+"""Reads bits.txt and run.log from a modulator run folder ($SIGNOFF_DIR) and
+prints the decimated density and its error against the expected density."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1e-6
+SAMPLE_AT = 0.95e-6
+BOXCAR = 43
+COUNTED = 128
+
+
+class BadInput(Exception):
+    pass
+
+
+def sinc3_weights(length=BOXCAR):
+    box = np.ones(length)
+    taps = np.convolve(np.convolve(box, box), box)
+    return taps / taps.sum()
+
+
+def decimate(bits, length=BOXCAR):
+    """Density 2p - 1 of a 0/1 sequence through one sinc3 output over its last taps."""
+    bits = np.asarray(bits, dtype=float)
+    weights = sinc3_weights(length)
+    if bits.ndim != 1 or len(bits) < len(weights):
+        raise BadInput(f"need at least {len(weights)} bits, got {bits.size}")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise BadInput("bits must be 0 or 1")
+    return float(np.dot(weights, 2 * bits[-len(weights):] - 1))
+
+
+def read_waves(path):
+    """Columns of a wrdata file: time, BIT, time, RST."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BadInput(f"{path}: not a table of numbers ({error})") from None
+    if data.size == 0:
+        raise BadInput(f"{path}: empty")
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: expected 4 finite columns, found {data.shape[1]}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BadInput(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def counted_bits(time, bit, reset, vdd, count=COUNTED):
+    """BIT sampled late in each cycle after the integrators are released."""
+    samples = np.arange(SAMPLE_AT, time[-1], PERIOD)
+    bit_at = np.interp(samples, time, bit)
+    reset_at = np.interp(samples, time, reset)
+    for name, level in (("BIT", bit_at), ("RST", reset_at)):
+        unsettled = (level > 0.2 * vdd) & (level < 0.8 * vdd)
+        if np.any(unsettled):
+            raise BadInput(f"{name} is between levels at {samples[unsettled][0] * 1e6:.2f} us")
+    released = np.nonzero(reset_at < 0.5 * vdd)[0]
+    if len(released) == 0:
+        raise BadInput("the integrators were never released from reset")
+    first = released[0]
+    if np.any(reset_at[first:] > 0.5 * vdd):
+        raise BadInput("reset rose again during the counted cycles")
+    bits = (bit_at[first:first + count] > 0.5 * vdd).astype(int)
+    if len(bits) < count:
+        raise BadInput(f"only {len(bits)} counted cycles, {count} needed")
+    return bits
+
+
+def figure(text, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise BadInput(f"run.log holds no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BadInput(f"run.log: {name} = {found[-1]} is not a number") from None
+
+
+def modulator(folder, vdd):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BadInput(f"{log}: no such file")
+    expected = figure(log.read_text(errors="replace"), "density_expected")
+    bits = counted_bits(*read_waves(Path(folder) / "bits.txt"), vdd)
+    measured = decimate(bits)
+    print(f"density = {measured:.6f}")
+    print(f"ones_fraction = {bits.mean():.6f}")
+    print(f"density_error_pct = {abs(measured - expected) * 100:.4f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] != "modulator":
+        sys.exit("usage: density.py modulator   (in a signoff run, with SIGNOFF_DIR and SIGNOFF_VDD set)")
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.exit("density.py: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        modulator(folder, float(vdd))
+    except BadInput as error:
+        sys.exit(f"density.py: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,444 @@
+// ------------------------------------------------------------------
+// cal_sar_tb.sv  calibration logic around a converter model
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module cal_sar_tb;
+
+    localparam real C_FB      = 10.0;
+    localparam real C_UNIT    = 0.2;
+    localparam int  STARTUP   = 24;
+    localparam int  STEP      = 40;
+    localparam int  RESET     = 4;
+    localparam int  COUNTED   = 36;
+    localparam int  THRESHOLD = 357;
+    localparam int  LOCK      = STARTUP + 5 * STEP;
+    localparam int  RUN       = LOCK + 16;
+
+    // what the bit line carries in reset cycles
+    typedef enum {HELD, LOW, HIGH, UNKNOWN, FLOATING} reset_bit_t;
+
+    // kept code before each step, and the final code in entry 5
+    typedef logic [5:0][4:0] codes_t;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       bit_in = 1'bx;
+    logic       force_en = 1'b0;
+    logic [4:0] force_code = 5'd0;
+    wire  [4:0] zoom;
+    wire        int_rst;
+    wire        done;
+
+    cal_sar dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .bit_in     (bit_in),
+        .force_en   (force_en),
+        .force_code (force_code),
+        .zoom       (zoom),
+        .int_rst    (int_rst),
+        .done       (done)
+    );
+
+    int failures        = 0;
+    int unknown_outputs = 0;
+    int errors          = 0;
+    bit watch           = 1'b0;
+
+    // converter model
+    real  x1 = 0.0;
+    real  x2 = 0.0;
+    logic latch = 1'b0;
+    logic stuck_bit;
+    bit   stuck = 1'b0;
+    int   stuck_x_every = 0;
+
+    // outputs seen at P1
+    logic [4:0] seen_zoom;
+    logic       seen_int_rst;
+    logic       seen_done;
+
+    // ------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------
+
+    int      edges = 0;
+    int      lock_edges = -1;
+    realtime last_fall = -1.0;
+    realtime last_pin  = -1.0;
+    int      stray_moves = 0;
+
+    always @(negedge clk) begin
+        edges++;
+        last_fall = $realtime;
+    end
+
+    always @(posedge done)
+        if (lock_edges < 0)
+            lock_edges = edges;
+
+    always @(rst_n or force_en)
+        last_pin = $realtime;
+
+    // Only the P2 falling edge, RSTN or FORCE may move int_rst.
+    always @(int_rst)
+        if (watch && $realtime != last_fall && $realtime != last_pin) begin
+            stray_moves++;
+            $display("error: int_rst moved at %0t ns, inside a cycle", $realtime);
+        end
+
+    // Icarus returns 1 from $isunknown of a concatenation, so reduce instead.
+    function automatic bit unknown(input logic [6:0] value);
+        return (^value) === 1'bx;
+    endfunction
+
+    always @(zoom or int_rst or done)
+        if (watch && unknown({zoom, int_rst, done})) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 10)
+                $display("error: unknown output at %0t ns: zoom %b int_rst %b done %b",
+                         $realtime, zoom, int_rst, done);
+        end
+
+    // ------------------------------------------------------------------
+    // Loop model
+    // ------------------------------------------------------------------
+
+    // Second-order loop, comparator on 2 X1 + X2, X2 takes half of X1 after the feedback.
+    task automatic loop_step(inout real a, inout real b, input real mu, output logic decision);
+        real y;
+        a = a + mu;
+        y = 2.0 * a + b;
+        decision = (y > 0.0);
+        a = a - (decision ? 1.0 : -1.0);
+        b = b + 0.5 * a;
+    endtask
+
+    function automatic string label(input reset_bit_t mode);
+        case (mode)
+            LOW:      return "0";
+            HIGH:     return "1";
+            UNKNOWN:  return "x";
+            FLOATING: return "z";
+            default:  return "held";
+        endcase
+    endfunction
+
+    function automatic real density(input real cx, input int code);
+        return (cx - C_UNIT * code) / C_FB;
+    endfunction
+
+    // SAR on the same model with exactly the 36 released bits of each step
+    task automatic reference(input real cx, output codes_t kept);
+        real  a;
+        real  b;
+        int   sum;
+        int   trial;
+        logic decision;
+        kept[0] = 5'd0;
+        for (int step = 0; step < 5; step++) begin
+            trial = kept[step] | 5'(16 >> step);
+            a = 0.0;
+            b = 0.0;
+            sum = 0;
+            for (int k = 1; k <= COUNTED; k++) begin
+                loop_step(a, b, density(cx, trial), decision);
+                if (decision)
+                    sum += COUNTED + 1 - k;
+            end
+            kept[step + 1] = (sum >= THRESHOLD) ? trial : kept[step];
+        end
+    endtask
+
+    // One 1 us cycle: P1 10 to 480 ns, PL at 482 ns, P2 505 to 990 ns.
+    task automatic cycle(input real cx, input reset_bit_t mode);
+        bit reset;
+        #(10 - $time % 1000);
+        seen_zoom    = zoom;
+        seen_int_rst = int_rst;
+        seen_done    = done;
+        if (watch && unknown({zoom, int_rst, done})) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 10)
+                $display("error: unknown output at P1, %0t ns", $realtime);
+        end
+
+        reset = (int_rst !== 1'b0);
+        if (reset) begin
+            x1 = 0.0;
+            x2 = 0.0;
+        end else begin
+            loop_step(x1, x2, density(cx, zoom), latch);
+        end
+
+        #472;
+        if (stuck && stuck_x_every > 0 && edges % stuck_x_every == 0)
+            bit_in = 1'bx;
+        else if (stuck)
+            bit_in = stuck_bit;
+        else if (!reset || mode == HELD)
+            bit_in = latch;
+        else if (mode == LOW)
+            bit_in = 1'b0;
+        else if (mode == HIGH)
+            bit_in = 1'b1;
+        else if (mode == UNKNOWN)
+            bit_in = 1'bx;
+        else
+            bit_in = 1'bz;
+
+        #23 clk = 1'b1;
+        #485 clk = 1'b0;
+        #10;
+    endtask
+
+    task automatic expect_now(input string what, input logic [4:0] z, input logic r, input logic d);
+        #1;
+        if (zoom !== z || int_rst !== r || done !== d) begin
+            errors++;
+            $display("error: %s: zoom %b int_rst %b done %b, expected %b %b %b",
+                     what, zoom, int_rst, done, z, r, d);
+        end
+    endtask
+
+    // ------------------------------------------------------------------
+    // Calibration run, checked cycle by cycle
+    // ------------------------------------------------------------------
+
+    int locked_code;
+
+    task automatic calibrate(input real cx, input reset_bit_t mode, input codes_t kept);
+        logic [4:0] want_zoom;
+        logic       want_int_rst;
+        logic       want_done;
+        int         step;
+        int         offset;
+        bit         reported = 1'b0;
+
+        edges = 0;
+        lock_edges = -1;
+        for (int c = 0; c < RUN; c++) begin
+            cycle(cx, mode);
+            if (c < STARTUP) begin
+                want_zoom = 5'd0;
+                want_int_rst = 1'b1;
+                want_done = 1'b0;
+            end else if (c < LOCK) begin
+                step = (c - STARTUP) / STEP;
+                offset = (c - STARTUP) % STEP;
+                want_zoom = kept[step] | 5'(16 >> step);
+                want_int_rst = (offset < RESET);
+                want_done = 1'b0;
+            end else begin
+                want_zoom = kept[5];
+                want_int_rst = 1'b0;
+                want_done = 1'b1;
+            end
+            if (seen_zoom !== want_zoom || seen_int_rst !== want_int_rst || seen_done !== want_done) begin
+                errors++;
+                if (!reported)
+                    $display("error: cycle %0d: zoom %b int_rst %b done %b, expected %b %b %b",
+                             c, seen_zoom, seen_int_rst, seen_done, want_zoom, want_int_rst, want_done);
+                reported = 1'b1;
+            end
+        end
+        locked_code = seen_zoom;
+        if (lock_edges != LOCK) begin
+            errors++;
+            $display("error: done after %0d edges, expected %0d", lock_edges, LOCK);
+        end
+    endtask
+
+    task automatic hold_reset(input int cycles, input real cx);
+        rst_n = 1'b0;
+        expect_now("reset", force_en ? force_code : 5'd0, 1'b1, 1'b0);
+        for (int c = 0; c < cycles; c++)
+            cycle(cx, HELD);
+    endtask
+
+    task automatic verdict(input string name);
+        $display("case %-22s %s", name, errors == 0 ? "pass" : "FAIL");
+        if (errors != 0)
+            failures++;
+        errors = 0;
+    endtask
+
+    task automatic report(input string name, input real cx, input bit range_check);
+        real   mu;
+        string lock;
+        mu = density(cx, locked_code);
+        if (range_check && (mu < 0.02 || mu > 0.14)) begin
+            errors++;
+            $display("error: %s locked at mu %0.4f", name, mu);
+        end
+        lock = "none";
+        if (lock_edges >= 0)
+            lock = $sformatf("%0d", lock_edges);
+        $display("case %-22s cx %4.2f pF  code %2d  mu %7.4f  lock %4s  %s",
+                 name, cx, locked_code, mu, lock, errors == 0 ? "pass" : "FAIL");
+        if (errors != 0)
+            failures++;
+        errors = 0;
+    endtask
+
+    // standard case from reset release
+    task automatic sensor_case(input string name, input real cx, input reset_bit_t mode);
+        codes_t kept;
+        reference(cx, kept);
+        hold_reset(3, cx);
+        rst_n = 1'b1;
+        calibrate(cx, mode, kept);
+        if (locked_code != kept[5]) begin
+            errors++;
+            $display("error: %s locked code %0d, reference %0d", name, locked_code, kept[5]);
+        end
+        report(name, cx, 1'b1);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------
+
+    codes_t     kept;
+    int         held_code;
+    reset_bit_t mode;
+
+    initial begin
+
+        // power-up from unknown registers
+        #1 rst_n = 1'b0;
+        watch = 1'b1;
+        expect_now("power-up reset", 5'd0, 1'b1, 1'b0);
+        cycle(0.6, UNKNOWN);
+        verdict("power_up_reset");
+
+        // standoffs with a 0.6 pF signal, and more sensors
+        sensor_case("standoff_0p0", 0.6, HELD);
+        sensor_case("standoff_2p5", 3.1, HELD);
+        sensor_case("standoff_5p0", 5.6, HELD);
+        sensor_case("sensor_0p30", 0.3, HELD);
+        sensor_case("sensor_1p65", 1.65, HELD);
+        sensor_case("sensor_3p30", 3.3, HELD);
+        sensor_case("sensor_4p47", 4.47, HELD);
+        sensor_case("sensor_6p25", 6.25, HELD);
+        sensor_case("sensor_7p05", 7.05, HELD);
+
+        // reset-cycle bits 0, 1, X and Z in every step
+        for (int i = 0; i < 3; i++) begin
+            real   cx;
+            string standoff;
+            cx = 0.6 + 2.5 * i;
+            standoff = (i == 0) ? "0p0" : (i == 1) ? "2p5" : "5p0";
+            sensor_case({"reset_bits_", standoff, "_", label(HELD)}, cx, HELD);
+            held_code = locked_code;
+            mode = LOW;
+            repeat (4) begin
+                sensor_case({"reset_bits_", standoff, "_", label(mode)}, cx, mode);
+                if (locked_code != held_code) begin
+                    failures++;
+                    $display("error: reset bits %s moved the code from %0d to %0d", label(mode), held_code, locked_code);
+                end
+                mode = mode.next();
+            end
+        end
+
+        // bit line unknown or floating for a whole calibration
+        stuck = 1'b1;
+        stuck_bit = 1'bx;
+        hold_reset(3, 3.1);
+        rst_n = 1'b1;
+        kept = '0;
+        calibrate(3.1, HELD, kept);
+        report("bit_stuck_x", 3.1, 1'b0);
+
+        stuck_bit = 1'bz;
+        hold_reset(3, 3.1);
+        rst_n = 1'b1;
+        calibrate(3.1, HELD, kept);
+        report("bit_stuck_z", 3.1, 1'b0);
+
+        stuck_bit = 1'b1;
+        hold_reset(3, 3.1);
+        rst_n = 1'b1;
+        kept = {5'd31, 5'd30, 5'd28, 5'd24, 5'd16, 5'd0};
+        calibrate(3.1, HELD, kept);
+        report("bit_stuck_1", 3.1, 1'b0);
+
+        // An X among ones must still leave each trial kept.
+        stuck_x_every = 5;
+        hold_reset(3, 3.1);
+        rst_n = 1'b1;
+        calibrate(3.1, HELD, kept);
+        report("bit_x_among_ones", 3.1, 1'b0);
+        stuck_x_every = 0;
+        stuck = 1'b0;
+
+        // forced code from the first cycle, SAR idle
+        hold_reset(2, 6.6);
+        force_code = 5'd10;
+        force_en = 1'b1;
+        expect_now("forced in reset", 5'd10, 1'b1, 1'b0);
+        hold_reset(8, 6.6);
+        rst_n = 1'b1;
+        expect_now("forced release", 5'd10, 1'b0, 1'b0);
+        edges = 0;
+        lock_edges = -1;
+        for (int c = 0; c < RUN; c++) begin
+            cycle(6.6, HELD);
+            if (seen_zoom !== 5'd10 || seen_int_rst !== 1'b0 || seen_done !== 1'b0) begin
+                errors++;
+                $display("error: forced cycle %0d: zoom %b int_rst %b done %b", c, seen_zoom, seen_int_rst, seen_done);
+            end
+        end
+        #300 force_code = 5'd21;
+        expect_now("forced code change", 5'd21, 1'b0, 1'b0);
+        #699;
+        locked_code = zoom;
+        report("force_held", 6.6, 1'b0);
+
+        // released force starts the SAR
+        force_en = 1'b0;
+        expect_now("force released", 5'd0, 1'b1, 1'b0);
+        reference(3.1, kept);
+        calibrate(3.1, HELD, kept);
+        if (locked_code != kept[5])
+            errors++;
+        report("force_released", 3.1, 1'b1);
+
+        // force after lock, then a second calibration
+        force_code = 5'd3;
+        force_en = 1'b1;
+        expect_now("forced after lock", 5'd3, 1'b0, 1'b0);
+        repeat (4) cycle(3.1, HELD);
+        force_en = 1'b0;
+        expect_now("force released again", 5'd0, 1'b1, 1'b0);
+        calibrate(3.1, HELD, kept);
+        report("force_after_lock", 3.1, 1'b1);
+
+        // reset inside a step and after lock
+        reference(5.6, kept);
+        hold_reset(3, 5.6);
+        rst_n = 1'b1;
+        repeat (STARTUP + 2 * STEP + 10) cycle(5.6, HELD);
+        #300 rst_n = 1'b0;
+        expect_now("reset inside a step", 5'd0, 1'b1, 1'b0);
+        #699;
+        hold_reset(2, 5.6);
+        rst_n = 1'b1;
+        calibrate(5.6, HELD, kept);
+        #300 rst_n = 1'b0;
+        expect_now("reset after lock", 5'd0, 1'b1, 1'b0);
+        #699;
+        report("reset_in_run", 5.6, 1'b1);
+
+        // int_rst edges
+        errors = stray_moves;
+        verdict("int_rst_edges");
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+
+endmodule
