@@ -74,6 +74,11 @@ XADD x1p x1n x2p x2n yp yn k1 k1b k2 k2b ca cab cb cbb vcm vdd 0 adder
 XCMP yp yn kl klb rst rstb bit bitb icmp vdd 0 comparator
 XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 
+* with P1 held low the drivers in the C_fb block stay off, and the inner
+* node of each stack floats; without a start value the operating point
+* fails at some corners
+.nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
+
 * summing nodes of the first integrator, held at VDD/2 by its OTA
 VSUM sums 0 {vdd/2}
 RSA sa sums 1k
@@ -108,7 +113,9 @@ let start = 0.1*supply
 let target = ytarget
 let xd = xdiff
 
-* the first pass gives the adder gain, the second sets Y to ytarget
+* the first pass gives the adder gain, the second sets Y to ytarget; a
+* gain far from the expected one, or of the wrong sign, is left as it is,
+* so that the check on Y below fails
 let pass = 1
 while pass le 2
   run
@@ -116,6 +123,7 @@ while pass le 2
   let ysum = 0
   let ypos = 1
   let yneg = 1
+  let ybig = -1
   let n = 1
   while n le 5
     let ts = n*1u + 470n
@@ -126,16 +134,28 @@ while pass le 2
       if -yk lt yneg
         let yneg = -yk
       end
+      if -yk gt ybig
+        let ybig = -yk
+      end
     else
       let ysum = ysum + yk
       if yk lt ypos
         let ypos = yk
       end
+      if yk gt ybig
+        let ybig = yk
+      end
     end
     let n = n + 1
   end
   if pass eq 1
-    let xd = xd*target*5/ysum
+    let ratio = 0
+    if ysum gt 0
+      let ratio = target*5/ysum
+    end
+    if (ratio gt 0.8) and (ratio lt 1.25)
+      let xd = xd*ratio
+    end
     alterparam xdiff = $&xd
     reset
   end
@@ -209,7 +229,7 @@ end
 
 * Y within 5% of ytarget for either sign, and every decision right, or
 * no delay is printed
-let yok = (ypos gt 0.95*target) and (yneg gt 0.95*target)
+let yok = (ypos gt 0.95*target) and (yneg gt 0.95*target) and (ybig lt 1.05*target)
 let ypos = ypos*1e6
 let yneg = yneg*1e6
 let delay = worst*1e9

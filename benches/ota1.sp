@@ -16,7 +16,7 @@ VDD  vdd 0 {vdd}
 IREF vdd iref 10u
 RREF vdd iref 10Meg
 XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
-VCMP icmp 0 0.4                            $ stands for the comparator diode
+XMCD icmp icmp 0 0 sg13_lv_nmos w=4u l=1u              $ comparator input diode
 
 * ------------------------------------------------------------------
 * Static phases through 100 ohm, state A, K1 high, CMRST high
@@ -135,6 +135,9 @@ let crossing_p1 = 0
 let phase_p1 = -999
 meas ac crossing_p1 when tdb=0 fall=1
 meas ac phase_p1 find tph when tdb=0 fall=1
+if phase_p1 > 0
+  let phase_p1 = phase_p1-360
+end
 
 * ------------------------------------------------------------------
 * Loop gain with P2 loads
@@ -161,6 +164,9 @@ let crossing_p2 = 0
 let phase_p2 = -999
 meas ac crossing_p2 when tdb=0 fall=1
 meas ac phase_p2 find tph when tdb=0 fall=1
+if phase_p2 > 0
+  let phase_p2 = phase_p2-360
+end
 
 * ------------------------------------------------------------------
 * OTA gain at the peak X1 swing
@@ -203,6 +209,7 @@ if ac2.crossing_p1 > 0
         let phase_margin_p2_deg = 180+ac4.phase_p2
         let crossing_p2_mhz = ac4.crossing_p2/1e6
         print phase_margin_p2_deg crossing_p2_mhz
+        * the row takes the worse of the two phases
         let phase_margin_deg = min(phase_margin_p1_deg, phase_margin_p2_deg)
         print phase_margin_deg
       end

@@ -16,7 +16,7 @@ VDD  vdd 0 {vdd}
 IREF vdd iref 10u
 RREF vdd iref 10Meg
 XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
-VCMP icmp 0 0.4                            $ stands for the comparator diode
+XMCD icmp icmp 0 0 sg13_lv_nmos w=4u l=1u              $ comparator input diode
 
 * ------------------------------------------------------------------
 * Static phases through 100 ohm, state A, K1 high, CMRST high
@@ -124,6 +124,9 @@ let crossing_k1 = 0
 let phase_k1 = -999
 meas ac crossing_k1 when tdb=0 fall=1
 meas ac phase_k1 find tph when tdb=0 fall=1
+if phase_k1 > 0
+  let phase_k1 = phase_k1-360
+end
 
 * ------------------------------------------------------------------
 * Loop gain while holding in K2
@@ -135,7 +138,6 @@ alter vk1 dc = 0
 alter vk1b dc = $vdd_v
 alter vk2 dc = $vdd_v
 alter vk2b dc = 0
-op
 ac dec 20 1 1g
 let ri = (i(vip)-i(vin))/(i(vmp)-i(vmn))
 alter @vip[acmag] = 0.5
@@ -151,29 +153,32 @@ let crossing_k2 = 0
 let phase_k2 = -999
 meas ac crossing_k2 when tdb=0 fall=1
 meas ac phase_k2 find tph when tdb=0 fall=1
+if phase_k2 > 0
+  let phase_k2 = phase_k2-360
+end
 
 * ------------------------------------------------------------------
-* OTA gain at the peak X1 swing
+* OTA gain at the peak swing
 * ------------------------------------------------------------------
 
 * the DC offsets of the injection sources move (OUTP - OUTN) to
-* +-0.364 vdd, which is 0.48 V at 1.32 V
+* +-0.364 vdd, the peak X1 of the first integrator
 alter vip dc = $xneg
 alter vin dc = $xpos
 op
-let x1_pos_v = v(outp)-v(outn)
-print x1_pos_v
+let swing_pos_v = v(outp)-v(outn)
+print swing_pos_v
 ac lin 1 1 1
-let dc_gain_x1_pos_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
-print dc_gain_x1_pos_db
+let dc_gain_swing_pos_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
+print dc_gain_swing_pos_db
 alter vip dc = $xpos
 alter vin dc = $xneg
 op
-let x1_neg_v = v(outp)-v(outn)
-print x1_neg_v
+let swing_neg_v = v(outp)-v(outn)
+print swing_neg_v
 ac lin 1 1 1
-let dc_gain_x1_neg_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
-print dc_gain_x1_neg_db
+let dc_gain_swing_neg_db = db((v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn)))
+print dc_gain_swing_neg_db
 
 * ------------------------------------------------------------------
 * Figures

@@ -4,7 +4,6 @@ startup of the bias and both integrators from a supply ramp
 * ------------------------------------------------------------------
 
 .param vdd=1.2
-.param tramp=5u
 
 .include ../circuits/bias.spice
 .include ../circuits/phases.spice
@@ -15,7 +14,7 @@ startup of the bias and both integrators from a supply ramp
 * Supply ramp and reference
 * ------------------------------------------------------------------
 
-VDD  vdd 0 PWL(0 0 {tramp} {vdd})
+VDD  vdd 0 PWL(0 0 5u {vdd})
 IREF vdd iref 10u
 RREF vdd iref 10Meg
 XMCD icmp icmp 0 0 sg13_lv_nmos w=4u l=1u              $ comparator input diode

@@ -30,15 +30,24 @@ XSAN X1P M1N CA CAB VDD VSS adder_tg wn=4u wp=8u
 XSBP X1P M1P CB CBB VDD VSS adder_tg wn=4u wp=8u
 XSBN X1N M1N CB CBB VDD VSS adder_tg wn=4u wp=8u
 
+* X2 passes a copy of the crossing, one pair always on and one always
+* off, so both inputs reach the tracking switches through equal impedance
+* and junctions; without it the charge released at the end of P1 weights
+* X1 and X2 up to 2% apart
+XDPA X2P M2P VDD VSS VDD VSS adder_tg wn=4u wp=8u
+XDNA X2N M2N VDD VSS VDD VSS adder_tg wn=4u wp=8u
+XDPB X2N M2P VSS VDD VDD VSS adder_tg wn=4u wp=8u
+XDNB X2P M2N VSS VDD VDD VSS adder_tg wn=4u wp=8u
+
 * ------------------------------------------------------------------
 * Tracking in P1
 * ------------------------------------------------------------------
 
 * the opening of these four sets the sample, so all four are equal
 XT1P M1P B1P K1 K1B VDD VSS adder_tg wn=2u wp=4u    $ 50 kohm slow_cold, 3 kohm typical
-XT2P X2P B2P K1 K1B VDD VSS adder_tg wn=2u wp=4u
+XT2P M2P B2P K1 K1B VDD VSS adder_tg wn=2u wp=4u
 XT1N M1N B1N K1 K1B VDD VSS adder_tg wn=2u wp=4u
-XT2N X2N B2N K1 K1B VDD VSS adder_tg wn=2u wp=4u
+XT2N M2N B2N K1 K1B VDD VSS adder_tg wn=2u wp=4u
 
 * ------------------------------------------------------------------
 * Reset in P2

@@ -65,11 +65,13 @@ XOB2 bitb BIT VDD VSS gates_inv wn=2u wp=4u        $ pad side
 * Calibration logic
 * ------------------------------------------------------------------
 
-* the logic is clocked on P2 falling, so it reads the local K2; its code
-* and reset outputs go straight to the transistor buffers in zoom and phases
+* the logic is clocked on P2 falling and reads the P2 pin itself, since a
+* clock that follows the supply ramp sits between levels for microseconds;
+* its code and reset outputs go straight to the transistor buffers in zoom
+* and phases
 * vectors in port order, each bus most significant bit first
-ABIN [K2 RSTN BITI FORCE FCODE4 FCODE3 FCODE2 FCODE1 FCODE0] [dclk drstn dbit dforce dc4 dc3 dc2 dc1 dc0] floatcdc_in
-.model floatcdc_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+ABIN [P2 RSTN BITI FORCE FCODE4 FCODE3 FCODE2 FCODE1 FCODE0] [dclk drstn dbit dforce dc4 dc3 dc2 dc1 dc0] floatcdc_in
+.model floatcdc_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 ASAR [dclk drstn dbit dforce dc4 dc3 dc2 dc1 dc0] [dz4 dz3 dz2 dz1 dz0 dirst ddone] floatcdc_sar
 .model floatcdc_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=1n
 ABOUT [dz4 dz3 dz2 dz1 dz0 dirst ddone] [CODE4 CODE3 CODE2 CODE1 CODE0 IRST DONE] floatcdc_out

@@ -38,9 +38,9 @@ XICA PCH pchb VDD VSS gates_inv wn=0.5u wp=1u
 XICB pchb pch VDD VSS gates_inv wn=1u   wp=2u
 XNA  pchb CB  na  VDD VSS gates_nor2 wn=1u wp=4u
 XNB  pch  CA  nb  VDD VSS gates_nor2 wn=1u wp=4u
-XIA1 na   CAB VDD VSS gates_inv wn=4u wp=8u
-XIA2 CAB  CA  VDD VSS gates_inv wn=8u wp=16u       $ integ1 swap gates, about 1 pF
-XIB1 nb   CBB VDD VSS gates_inv wn=4u wp=8u
+XIA1 na   CAB VDD VSS gates_inv wn=8u wp=16u
+XIA2 CAB  CA  VDD VSS gates_inv wn=8u wp=16u       $ integ1 swap gates, 0.65 pF, 1.25 pF on CAB
+XIB1 nb   CBB VDD VSS gates_inv wn=8u wp=16u
 XIB2 CBB  CB  VDD VSS gates_inv wn=8u wp=16u
 
 * ------------------------------------------------------------------

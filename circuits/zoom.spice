@@ -5,27 +5,19 @@
 .include gates.spice
 
 * ------------------------------------------------------------------
-* One bit
+* Bit select
 * ------------------------------------------------------------------
 
-* selected: driven in P2 opposite to the electrodes, moved to the
-* summing nodes in P1; unselected: outer plates held at VSS throughout
-.subckt zoom_slice Z ZA ZB SA SB K1 K2 CA CB VCM VDD VSS wsw=1u wdn=1u wdp=2u
+* a selected bit joins the common plate nodes ZAC and ZBC; an unselected
+* one is held at VSS, so it adds no charge
+.subckt zoom_select Z ZA ZB ZAC ZBC VDD VSS w=1u
 XB1 Z   zsb VDD VSS gates_inv wn=0.5u wp=1u    $ buffer after the logic's bridge
-XB2 zsb zs  VDD VSS gates_inv wn=1u   wp=2u
-
-XEN K2 zs enb VDD VSS gates_nand2 wn=1u wp=1u
-XEI enb en VDD VSS gates_inv wn=1u wp=2u
-XGN K1 zs gb VDD VSS gates_nand2 wn=2u wp=2u
-XGI gb g VDD VSS gates_inv wn=2u wp=4u
-
-XTA CB ZA en enb VDD VSS gates_tinv wn={wdn} wp={wdp}
-XTB CA ZB en enb VDD VSS gates_tinv wn={wdn} wp={wdp}
-XHA ZA zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ holds an unselected plate, no speed needed
+XB2 zsb zs  VDD VSS gates_inv wn=0.5u wp=1u
+XSA ZA ZAC zs zsb VDD VSS gates_tg w={w}
+XSB ZB ZBC zs zsb VDD VSS gates_tg w={w}
+XHA ZA zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ holds an unselected plate, no speed needed
 XHB ZB zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XSA ZA SA g gb VCM VDD VSS gates_tsw w={wsw}
-XSB ZB SB g gb VCM VDD VSS gates_tsw w={wsw}
-.ends zoom_slice
+.ends zoom_select
 
 * ------------------------------------------------------------------
 * Zoom pair
@@ -33,15 +25,35 @@ XSB ZB SB g gb VCM VDD VSS gates_tsw w={wsw}
 
 .subckt zoom SA SB Z0 Z1 Z2 Z3 Z4 K1 K1B K2 K2B CA CAB CB CBB RST RSTB VCM VDD VSS
 
-* switch widths follow the bit's capacitance, so every bit settles with
-* the same time constant (about 30 ns at slow_cold)
-XS0 Z0 ZA0 ZB0 SA SB K1 K2 CA CB VCM VDD VSS zoom_slice wsw=1u   wdn=1u wdp=2u
-XS1 Z1 ZA1 ZB1 SA SB K1 K2 CA CB VCM VDD VSS zoom_slice wsw=1.5u wdn=1u wdp=2u
-XS2 Z2 ZA2 ZB2 SA SB K1 K2 CA CB VCM VDD VSS zoom_slice wsw=2.5u wdn=1u wdp=2u
-XS3 Z3 ZA3 ZB3 SA SB K1 K2 CA CB VCM VDD VSS zoom_slice wsw=5u   wdn=2u wdp=4u
-XS4 Z4 ZA4 ZB4 SA SB K1 K2 CA CB VCM VDD VSS zoom_slice wsw=10u  wdn=4u wdp=8u
+* select widths follow the bit's capacitance, so every bit settles with
+* about the same time constant
+XS0 Z0 ZA0 ZB0 ZAC ZBC VDD VSS zoom_select w=1u
+XS1 Z1 ZA1 ZB1 ZAC ZBC VDD VSS zoom_select w=1.5u
+XS2 Z2 ZA2 ZB2 ZAC ZBC VDD VSS zoom_select w=2.5u
+XS3 Z3 ZA3 ZB3 ZAC ZBC VDD VSS zoom_select w=5u
+XS4 Z4 ZA4 ZB4 ZAC ZBC VDD VSS zoom_select w=10u
 
-XRJ JZ VCM RST RSTB VDD VSS gates_tg w=1u    $ joint node to VCM during reset
+XRJ JZ VCM RST RSTB VDD VSS gates_tg w=1u      $ joint node to VCM during reset
+
+* ------------------------------------------------------------------
+* Drive in P2, transfer in P1
+* ------------------------------------------------------------------
+
+* opposite to the electrodes: ZAC high when CA is high now
+XDA CB ZAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u     $ 6.2 pF in about 10 ns
+XDB CA ZBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+XTA ZAC SA K1 K1B VCM VDD VSS gates_tsw w=20u        $ 6.2 pF, with the select gate in series
+XTB ZBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
+
+* dummies driven opposite, with the same driver, switch and the five
+* select junctions (one 20 um stub held off) but no capacitor, cancel the
+* strays of the common nodes
+XUA CA DAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+XUB CB DBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+XVA DAC SA K1 K1B VCM VDD VSS gates_tsw w=20u
+XVB DBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
+XJA DAC VSS VSS VDD VDD VSS gates_tg w=20u
+XJB DBC VSS VSS VDD VDD VSS gates_tg w=20u
 
 * bit 0: 1 unit a side, 0.2 pF
 XCA0_1  ZA0 JZ cap_cmim w=11.5u l=11.5u    $ 0.200 pF unit, 132 um2 plus perimeter
@@ -119,7 +131,12 @@ XCB4_16 ZB4 JZ cap_cmim w=11.5u l=11.5u
 * Wire loads
 * ------------------------------------------------------------------
 
-* 100 um from the array to each bit's switches at 0.1 fF/um
+* 300 um of common plate wiring at 0.1 fF/um, repeated on the dummies,
+* and 100 um from each bit to its select gate
+XWAC ZAC VSS cparasitic c=30f
+XWBC ZBC VSS cparasitic c=30f
+XWDA DAC VSS cparasitic c=30f
+XWDB DBC VSS cparasitic c=30f
 XWA4 ZA4 VSS cparasitic c=10f
 XWB4 ZB4 VSS cparasitic c=10f
 XWA3 ZA3 VSS cparasitic c=10f
