@@ -6,6 +6,8 @@ calibration bench: supply ramp, reset release, SAR search of the zoom code
 .param vdd=1.2 csig=0.6p cstand=2.5p cpin=2p pch0=0
 .csparam csig=csig
 .csparam cstand=cstand
+.csparam vdd=vdd
+.csparam cpin=cpin
 .include harness.spice
 
 * ------------------------------------------------------------------
@@ -27,16 +29,7 @@ RFC4 fc4 0 1k
 * Figures
 * ------------------------------------------------------------------
 
-.meas tran tdone when v(done)='0.5*vdd' rise=1
-.meas tran vc0 find v(code0) at=239.5u
-.meas tran vc1 find v(code1) at=239.5u
-.meas tran vc2 find v(code2) at=239.5u
-.meas tran vc3 find v(code3) at=239.5u
-.meas tran vc4 find v(code4) at=239.5u
-.meas tran lock_time_us param='(tdone-5u)*1e6'
-.meas tran locked_code  param='floor(vc0/vdd+0.5)+2*floor(vc1/vdd+0.5)+4*floor(vc2/vdd+0.5)+8*floor(vc3/vdd+0.5)+16*floor(vc4/vdd+0.5)+0*tdone'
-.meas tran min_density  param='(csig+cstand+cpin+locked_code*1e-6*izu)/(-4e-6*ifbu)'
-
+* measured in .control, as in the modulator deck
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bit) v(xdut.rst) i(VTF) i(VTZ)
 .tran 10n 240u 0 100n
 
@@ -46,4 +39,17 @@ if (csig < 0) | (cstand < 0)
   quit 1
 end
 run
+meas tran ifbu find i(VTF) at=0.5u
+meas tran izu  find i(VTZ) at=0.5u
+let half = vdd/2
+meas tran tdone when v(done)=$&half rise=1
+meas tran vc0 find v(code0) at=239.5u
+meas tran vc1 find v(code1) at=239.5u
+meas tran vc2 find v(code2) at=239.5u
+meas tran vc3 find v(code3) at=239.5u
+meas tran vc4 find v(code4) at=239.5u
+let lock_time_us = (tdone-5e-6)*1e6
+let locked_code = floor(vc0/vdd+0.5)+2*floor(vc1/vdd+0.5)+4*floor(vc2/vdd+0.5)+8*floor(vc3/vdd+0.5)+16*floor(vc4/vdd+0.5)
+let min_density = (csig+cstand+cpin+locked_code*1e-6*izu)/(-4e-6*ifbu)
+print lock_time_us locked_code min_density
 .endc

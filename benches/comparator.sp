@@ -74,9 +74,9 @@ XADD x1p x1n x2p x2n yp yn k1 k1b k2 k2b ca cab cb cbb vcm vdd 0 adder
 XCMP yp yn kl klb rst rstb bit bitb icmp vdd 0 comparator
 XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 
-* with P1 held low the drivers in the C_fb block stay off, and the inner
-* node of each stack floats; without a start value the operating point
-* fails at some corners
+* with P1 held low the drivers in the C_fb block stay off and the inner
+* node of each stack floats. Without a start value there the operating
+* point fails at some corners
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
 
 * summing nodes of the first integrator, held at VDD/2 by its OTA
@@ -87,15 +87,15 @@ RSB sb sums 1k
 * pin buffer and the logic's input bridge
 XOB1 bit bitpin vdd 0 gates_inv wn=0.5u wp=1u
 ABIN [bit] [dbit] comparator_in
-.model comparator_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+.model comparator_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * ------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------
 
-* RST holds the bit low through cycle 0; cycles 1 to 5 alternate the
-* sign of Y (negative in state A), and cycles 2 to 5 move the steered
-* gates: straight rises and cross falls at every strobe
+* RST holds the bit low through cycle 0. Cycles 1 to 5 alternate the
+* sign of Y (negative in state A), and in cycles 2 to 5 the straight gate
+* rises and the cross gate falls at every strobe
 .csparam vdd=vdd
 .csparam ytarget=ytarget
 .csparam xdiff=xdiff
@@ -113,9 +113,9 @@ let start = 0.1*supply
 let target = ytarget
 let xd = xdiff
 
-* the first pass gives the adder gain, the second sets Y to ytarget; a
-* gain far from the expected one, or of the wrong sign, is left as it is,
-* so that the check on Y below fails
+* the first pass gives the adder gain and the second sets Y to ytarget.
+* A gain far from the expected one, or of the wrong sign, is not
+* corrected, so that the check on Y below fails
 let pass = 1
 while pass le 2
   run
@@ -163,7 +163,7 @@ while pass le 2
 end
 
 * decisions, read 15 ns after each strobe and again before the next
-* swap; the bit must stay low through the strobe under RST
+* swap, and a low bit through the strobe under RST
 let wrong = 0
 let level = supply
 meas tran level find v(bit) at=500n

@@ -60,10 +60,8 @@ CL4 code4 0 2p
 * ------------------------------------------------------------------
 
 * one C_fb unit and one zoom unit ramped at 1 V/us, so each current in
-* A is the unit's capacitance in uF
+* A is the unit's capacitance in uF; the decks measure them at 0.5 us
 VTF tfb 0 PWL(0 0 1u 1 2u 1)
 VTZ tzu 0 PWL(0 0 1u 1 2u 1)
 XTF tfb 0 cap_cmim w=40.8u l=40.8u
 XTZ tzu 0 cap_cmim w=11.5u l=11.5u
-.meas tran ifbu find i(VTF) at=0.5u
-.meas tran izu  find i(VTZ) at=0.5u

@@ -5,6 +5,8 @@ modulator bench: forced zoom code, static sensor, 8 reset and 128 counted cycles
 
 .param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=2p
 .csparam code=code
+.csparam vdd=vdd
+.csparam cpin=cpin
 .csparam csig=csig
 .csparam cstand=cstand
 .include harness.spice
@@ -34,12 +36,8 @@ RFC4 fc4s fc4 1k
 * Figures
 * ------------------------------------------------------------------
 
-.meas tran isup avg i(VSUP) from=8u to=136u
-.meas tran cfb_pf           param='-4e6*ifbu'
-.meas tran czoom_pf         param='-code*1e6*izu'
-.meas tran density_expected param='(csig+cstand+cpin+code*1e-6*izu)/(-4e-6*ifbu)'
-.meas tran power_mw         param='-isup*vdd*1e3'
-
+* measured in .control: a .meas line makes batch ngspice run the
+* transient a second time, which the co-simulated logic does not survive
 .save v(bit) v(xdut.rst) i(VSUP) i(VTF) i(VTZ)
 .tran 10n 136u 0 100n
 
@@ -53,6 +51,14 @@ if (csig < 0) | (cstand < 0)
   quit 1
 end
 run
+meas tran ifbu find i(VTF) at=0.5u
+meas tran izu  find i(VTZ) at=0.5u
+meas tran isup avg i(VSUP) from=8u to=136u
+let cfb_pf = -4e6*ifbu
+let czoom_pf = -code*1e6*izu
+let density_expected = (csig+cstand+cpin+code*1e-6*izu)/(-4e-6*ifbu)
+let power_mw = -isup*vdd*1e3
+print cfb_pf czoom_pf density_expected power_mw
 linearize v(bit) v(xdut.rst)
 wrdata bits.txt v(bit) v(xdut.rst)
 .endc

@@ -23,16 +23,16 @@ XC2N YN B2N cap_cmim w=18.2u l=18.2u
 * X1 crossing
 * ------------------------------------------------------------------
 
-* crossed in state A, straight in state B; these gates only move between
-* cycles, so they are made wide for settling without adding injection
-XSAP X1N M1P CA CAB VDD VSS adder_tg wn=4u wp=8u    $ 25 kohm at VDD/2, slow_cold
+* crossed in state A and straight in state B. These gates move only
+* between cycles, so they are wide for settling and add no injection
+XSAP X1N M1P CA CAB VDD VSS adder_tg wn=4u wp=8u    $ 18 kohm at VDD/2, slow_cold
 XSAN X1P M1N CA CAB VDD VSS adder_tg wn=4u wp=8u
 XSBP X1P M1P CB CBB VDD VSS adder_tg wn=4u wp=8u
 XSBN X1N M1N CB CBB VDD VSS adder_tg wn=4u wp=8u
 
 * X2 passes a copy of the crossing, one pair always on and one always
 * off, so both inputs reach the tracking switches through equal impedance
-* and junctions; without it the charge released at the end of P1 weights
+* and junctions. Without it the charge released at the end of P1 weights
 * X1 and X2 up to 2% apart
 XDPA X2P M2P VDD VSS VDD VSS adder_tg wn=4u wp=8u
 XDNA X2N M2N VDD VSS VDD VSS adder_tg wn=4u wp=8u
@@ -44,7 +44,7 @@ XDNB X2P M2N VSS VDD VDD VSS adder_tg wn=4u wp=8u
 * ------------------------------------------------------------------
 
 * the opening of these four sets the sample, so all four are equal
-XT1P M1P B1P K1 K1B VDD VSS adder_tg wn=2u wp=4u    $ 50 kohm slow_cold, 3 kohm typical
+XT1P M1P B1P K1 K1B VDD VSS adder_tg wn=2u wp=4u    $ 49 kohm slow_cold, 2.4 kohm typical
 XT2P M2P B2P K1 K1B VDD VSS adder_tg wn=2u wp=4u
 XT1N M1N B1N K1 K1B VDD VSS adder_tg wn=2u wp=4u
 XT2N M2N B2N K1 K1B VDD VSS adder_tg wn=2u wp=4u

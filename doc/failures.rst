@@ -1,0 +1,80 @@
+.. ------------------------------------------------------------------
+.. failures.rst  design failures met on the way, cause and fix
+.. ------------------------------------------------------------------
+
+=====================
+thefloatcdc failures
+=====================
+
+Each entry names what failed, why, and what was changed. Runs are the ones named in the datasheet (section 6) unless
+the entry says otherwise.
+
+1 Converter
+===========
+
+1.1 Operating point of the whole converter
+   With every phase low at time zero, the CMFB control node, the C_fb and zoom plates, the electrodes and the adder
+   outputs have no DC path, and ngspice's gmin and source stepping both failed. The modulator deck now ramps the supply
+   from zero over 2 us, as the calibration deck already did, so the operating point is the trivial one.
+
+1.2 Timestep too small in the converter decks
+   Three full modulator runs stopped with "Timestep too small ... cause unrecorded" at 1.1, 31.5 and 53.5 us. Each log
+   held two transients: a deck with `.meas` lines and a `run` in its .control section makes batch ngspice simulate
+   twice, and the co-simulated logic keeps its time from the first run, so the second run stalls at an arbitrary
+   point. The converter decks now measure in .control after a single `run`. The first-cut speed figures were also
+   taken from double runs, which is why they were twice the true cost.
+
+1.3 Logic clock during the supply ramp
+   The logic's clock was first taken from the local K2 buffer. During the ramp K2 follows the supply and sat between the
+   bridge's two thresholds for hundreds of nanoseconds, giving unknown clock events and 133 timestep backups in 1.6 us.
+   The bridge now reads the P2 pin and has a single threshold at VDD/2.
+
+1.4 Simulation time
+   The first blocks deck took 13 s of CPU a cycle at typical, ten times the plan's estimate, because each phase edge
+   costs 50 to 100 timepoints and each timepoint evaluates about 600 PSP devices. The zoom pair was rebuilt around one
+   shared driver and T-switch a side with a select gate a bit (182 devices down to 90), the phase buffers were cut to
+   three stages, the transient takes steps of up to 100 ns, and reltol is 3e-4 in place of 1e-4.
+
+1.5 Zoom driver fighting its hold-down
+   In the first zoom slice the tri-state driver of an unselected bit was enabled while the hold-down transistor pulled
+   the same plate to VSS. It was found by reading the netlist before the first run and removed with the rebuilt zoom
+   pair (1.4).
+
+2 Integrators and bias
+======================
+
+2.1 OTA bench without an operating point
+   The first ota1 run printed no gain or phase margin, because its PWL clock sources are 0 V at DC and the operating
+   point failed. DC sources now hold the clocks.
+
+2.2 Output common mode off by 100 mV with CMRST high
+   Plain mirrors miss by about 1%, and with the CMFB node tied to its bias almost nothing pulls the output common mode
+   back. PB1 now comes from a servo that holds a replica of one OTA half at VCM.
+
+2.3 Gain of 66 dB at fast_hot
+   The folding sinks entered triode. Their current density was halved, NB2 raised to 0.22 V and the boosters
+   strengthened.
+
+2.4 Start-up of 20 us
+   The refresh capacitors of the SC CMFB were smaller than the sense capacitors, and a 10 mV glitch at each swap edge
+   disturbed the figure. The refresh capacitors now equal the sense capacitors, and the common mode is judged through a
+   10 ns filter.
+
+2.5 Swap switches too slow at slow_cold
+   At 2 kohm at VDD/2 the settling ran past 700 ns. The switches are now 100 um and 200 um wide in 10 um fingers,
+   because a single PSP finger wider than about 15 um reads a threshold 0.15 V off.
+
+2.6 Tail headroom at slow_cold (open)
+   The input pair needs 0.42 V of VSG at ss and -40 C even at W/L 800 with its wells on the tail, where the plan assumed
+   0.38 V. The tail keeps 27 mV above saturation against a 50 mV budget. With the inputs 40 mV above VDD/2 the tail
+   current drops 3.4% and the gain stays at 75.3 dB, so no row is missed.
+
+3 Logic
+=======
+
+3.1 Unknown test in Icarus
+   `$isunknown` on a concatenation returned 1 with every bit known. The testbench uses an XOR reduction instead.
+
+3.2 Two Icarus versions
+   /usr/bin/iverilog is version 12 and the one on PATH is version 13. build/cal_sar.vvp must be built by the version
+   whose libvvp ngspice loads, so the Makefile calls the one on PATH.
