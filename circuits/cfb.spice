@@ -39,9 +39,9 @@ XDDB VSS DB K1 K1B VDD VSS gates_tinv wn=8u wp=16u
 * ------------------------------------------------------------------
 
 * cross when PCH state equals BIT, so that BIT high always removes charge from C_intA
-XSA  CA BIT  sa  VDD VSS gates_nand2 wn=1u wp=1u
-XSB  CB BITB sbn VDD VSS gates_nand2 wn=1u wp=1u
-XSC  sa sbn  steer VDD VSS gates_nand2 wn=1u wp=1u
+XSA  CA BIT  nsela VDD VSS gates_nand2 wn=1u wp=1u
+XSB  CB BITB nselb VDD VSS gates_nand2 wn=1u wp=1u
+XSC  nsela nselb steer VDD VSS gates_nand2 wn=1u wp=1u
 XSD  steer steerb VDD VSS gates_inv wn=1u wp=2u
 XGC  K2 steer  crossb VDD VSS gates_nand2 wn=4u wp=4u
 XGS  K2 steerb straightb VDD VSS gates_nand2 wn=4u wp=4u

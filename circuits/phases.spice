@@ -34,10 +34,10 @@ XILC KL  KLB  VDD VSS gates_inv wn=2u   wp=4u
 
 * cross-coupled NORs fed back from the buffered outputs, so CA and CB
 * never overlap at the switches themselves
-XICA PCH pchb VDD VSS gates_inv wn=0.5u wp=1u
-XICB pchb pch VDD VSS gates_inv wn=1u   wp=2u
-XNA  pchb CB  na  VDD VSS gates_nor2 wn=1u wp=4u
-XNB  pch  CA  nb  VDD VSS gates_nor2 wn=1u wp=4u
+XICA PCH pchn VDD VSS gates_inv wn=0.5u wp=1u
+XICB pchn pchi VDD VSS gates_inv wn=1u   wp=2u
+XNA  pchn CB  na  VDD VSS gates_nor2 wn=1u wp=4u
+XNB  pchi CA  nb  VDD VSS gates_nor2 wn=1u wp=4u
 XIA1 na   CAB VDD VSS gates_inv wn=8u wp=16u
 XIA2 CAB  CA  VDD VSS gates_inv wn=8u wp=16u       $ integ1 swap gates, 0.65 pF, 1.25 pF on CAB
 XIB1 nb   CBB VDD VSS gates_inv wn=8u wp=16u

@@ -58,18 +58,22 @@ def read_waves(path):
 
 
 def counted_bits(time, bit, reset, vdd, count=COUNTED):
-    """BIT sampled late in each cycle after the integrators are released."""
+    """BIT sampled late in each cycle once the integrators leave their power-up reset."""
     samples = np.arange(SAMPLE_AT, time[-1], PERIOD)
     bit_at = np.interp(samples, time, bit)
     reset_at = np.interp(samples, time, reset)
-    for name, level in (("BIT", bit_at), ("RST", reset_at)):
-        unsettled = (level > 0.2 * vdd) & (level < 0.8 * vdd)
-        if np.any(unsettled):
-            raise BadInput(f"{name} is between levels at {samples[unsettled][0] * 1e6:.2f} us")
-    released = np.nonzero(reset_at < 0.5 * vdd)[0]
+    asserted = np.nonzero(reset_at > 0.8 * vdd)[0]
+    if len(asserted) == 0:
+        raise BadInput("the integrators were never held in reset")
+    released = asserted[0] + np.nonzero(reset_at[asserted[0]:] < 0.5 * vdd)[0]
     if len(released) == 0:
         raise BadInput("the integrators were never released from reset")
     first = released[0]
+    for name, level in (("BIT", bit_at[first:]), ("RST", reset_at[first:])):
+        unsettled = (level > 0.2 * vdd) & (level < 0.8 * vdd)
+        if np.any(unsettled):
+            when = samples[first:][unsettled][0]
+            raise BadInput(f"{name} is between levels at {when * 1e6:.2f} us")
     if np.any(reset_at[first:] > 0.5 * vdd):
         raise BadInput("reset rose again during the counted cycles")
     bits = (bit_at[first:first + count] > 0.5 * vdd).astype(int)

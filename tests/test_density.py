@@ -26,6 +26,7 @@ def waves(bits, reset_cycles=8, step=10e-9):
         level[(cycle == reset_cycles + index) & (time % 1e-6 > 0.49e-6)] = value
         level[(cycle == reset_cycles + index + 1) & (time % 1e-6 <= 0.49e-6)] = value
     reset = np.where(cycle < reset_cycles, VDD, 0.0)
+    reset[time < 0.5e-6] = 0.0  # supply ramp: reset not yet up
     return time, level * VDD, reset
 
 
@@ -93,6 +94,19 @@ def test_reset_never_released_fails():
     time, bit, reset = waves(np.ones(128, dtype=int))
     with pytest.raises(density.BadInput, match="never released"):
         density.counted_bits(time, bit, np.full_like(reset, VDD), VDD)
+
+
+def test_reset_never_asserted_fails():
+    time, bit, reset = waves(np.ones(128, dtype=int))
+    with pytest.raises(density.BadInput, match="never held"):
+        density.counted_bits(time, bit, np.zeros_like(reset), VDD)
+
+
+def test_low_reset_during_the_supply_ramp_is_not_a_release():
+    pattern = np.resize([1, 0, 0], 128)
+    time, bit, reset = waves(pattern)
+    reset[time < 2e-6] = 0.3 * VDD
+    assert np.array_equal(density.counted_bits(time, bit, reset, VDD), pattern)
 
 
 # ------------------------------------------------------------------
