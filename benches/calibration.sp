@@ -31,7 +31,7 @@ RFC4 fc4 0 1k
 
 * measured in .control, as in the modulator deck
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bit) v(xdut.rst) i(VTF) i(VTZ)
-.tran 10n 240u 0 100n
+.tran 10n 240u 0 5n
 
 .control
 if (csig < 0) | (cstand < 0)

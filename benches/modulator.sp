@@ -39,7 +39,7 @@ RFC4 fc4s fc4 1k
 * measured in .control: a .meas line makes batch ngspice run the
 * transient a second time, which the co-simulated logic does not survive
 .save v(bit) v(xdut.rst) i(VSUP) i(VTF) i(VTZ)
-.tran 10n 136u 0 100n
+.tran 10n 136u 0 5n
 
 .control
 if (code < 0) | (code > 31) | (code ne floor(code))

@@ -18,11 +18,15 @@ the entry says otherwise.
    from zero over 2 us, as the calibration deck already did, so the operating point is the trivial one.
 
 1.2 Timestep too small in the converter decks
-   Three full modulator runs stopped with "Timestep too small ... cause unrecorded" at 1.1, 31.5 and 53.5 us. Each log
-   held two transients: a deck with `.meas` lines and a `run` in its .control section makes batch ngspice simulate
-   twice, and the co-simulated logic keeps its time from the first run, so the second run stalls at an arbitrary
-   point. The converter decks now measure in .control after a single `run`. The first-cut speed figures were also
-   taken from double runs, which is why they were twice the true cost.
+   The full modulator and calibration runs stopped with "Timestep too small ... cause unrecorded", always on the step
+   after a P2 or PL source breakpoint (17.6, 31.5, 39.5, 41.5 and 53.5 us in different runs). Three causes were tried
+   in turn. A deck with `.meas` lines and a `run` in its .control section makes batch ngspice simulate twice, and the
+   co-simulated logic keeps its time from the first run, so the converter decks now measure in .control after a
+   single `run`. ngspice lowers trtol to 1 whenever an XSPICE device is present, and the configuration had raised it
+   back to 7 for speed; that override is gone. Neither removed the stop, and neither did itl4 = 100, gmin = 1e-10,
+   maxord = 2, a wider chgtol, reltol = 1e-3, trapezoidal integration or a 1 ps logic timescale. The stop came from a
+   long step landing on the breakpoint: with the largest transient step cut from 100 ns to 5 ns, the deck that had
+   stopped at 39.5 us ran through, for 11% more timepoints. The converter decks now run with a 5 ns largest step.
 
 1.3 Logic clock during the supply ramp
    The logic's clock was first taken from the local K2 buffer. During the ramp K2 follows the supply and sat between the
@@ -35,7 +39,14 @@ the entry says otherwise.
    shared driver and T-switch a side with a select gate a bit (182 devices down to 90), the phase buffers were cut to
    three stages, the transient takes steps of up to 100 ns, and reltol is 3e-4 in place of 1e-4.
 
-1.5 Zoom driver fighting its hold-down
+1.5 Summing node driven by a gate, and the PCH pin by a buffer
+   The first converter runs never left their power-up state: in reset, SA sat at 1.1 V and SB at 0.6 V while the OTA
+   sank 76 uA through the reset switch. Current probes on every branch of SA found a NAND output on it. In cfb.spice the
+   steering gate's output net was named `sa`, which ngspice reads as the port SA, and in phases.spice the buffered PCH
+   was named `pch`, the same node as the PCH pin. Both nets were renamed, and the block files were checked for any net
+   spelled in two cases.
+
+1.6 Zoom driver fighting its hold-down
    In the first zoom slice the tri-state driver of an unselected bit was enabled while the hold-down transistor pulled
    the same plate to VSS. It was found by reading the netlist before the first run and removed with the rebuilt zoom
    pair (1.4).
