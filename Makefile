@@ -30,7 +30,11 @@ check: test signoff
 demo: all
 	scripts/demo.sh
 
+# about an hour of CPU a run, nine runs: outside CI, figures recorded in README
+calibration: all
+	signoff sim sweeps/calibration.toml calibration --out build/calibration
+
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo clean
+.PHONY: all logic gmid test signoff check demo calibration clean

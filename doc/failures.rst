@@ -80,12 +80,35 @@ the entry says otherwise.
    0.38 V. The tail keeps 27 mV above saturation against a 50 mV budget. With the inputs 40 mV above VDD/2 the tail
    current drops 3.4% and the gain stays at 75.3 dB, so no row is missed.
 
-3 Logic
+3 Comparator and adder
+======================
+
+3.1 Every decision one way
+   One latch output drove a NOR and the other a NAND, and the latch read the load difference as a large offset while
+   the preamplifier gain was only 2.3. Both outputs now drive identical gates, and cross-coupled PMOS pairs across the
+   diode loads raise the preamplifier gain.
+
+3.2 KL to BIT of 6.1 ns at slow_cold
+   The latch input pair sat near threshold with its inputs 0.52 V above VSS. A wider input pair and second-stage loads
+   twice as wide (outputs about 40 mV higher) gave 1.9 ns.
+
+3.3 A +13 uV input decided wrong at fast_hot
+   SET drove a NOR2 while CLR drove a NOR3. Both sides now use a NOR3 with the spare input grounded.
+
+3.4 X1 and X2 weighted 2% apart
+   The two inputs reached the adder through different switch impedances. X2 now passes through a copy of the X1
+   crossing gates that is always on.
+
+3.5 Operating point of the comparator bench at slow_cold
+   With P1 held low in the bench, the inner stack nodes of the cfb drivers float and the operating point failed once.
+   A `.nodeset` on those nodes in the bench fixed it.
+
+4 Logic
 =======
 
-3.1 Unknown test in Icarus
+4.1 Unknown test in Icarus
    `$isunknown` on a concatenation returned 1 with every bit known. The testbench uses an XOR reduction instead.
 
-3.2 Two Icarus versions
+4.2 Two Icarus versions
    /usr/bin/iverilog is version 12 and the one on PATH is version 13. build/cal_sar.vvp must be built by the version
    whose libvvp ngspice loads, so the Makefile calls the one on PATH.
