@@ -29,18 +29,20 @@ specification.
      - blocker
      - Sign rules of the sensor, zoom, C_fb, integ2 and adder paths (datasheet section 2). C_fb crosses when the PCH
        state equals BIT.
-     - modulator bench at typical with PCH starting low (rows density_typical) and high (row density_pch_high)
+     - modulator bench, PCH starting low, rows density_typical and density at every corner; the run with PCH starting
+       high (deck parameter pch0) has not been made and is an open item
    * - R2
      - The SAR clocked on PL counts a bit whose charge never entered the released integrator, and misses one that did.
      - major
      - Logic clocked on P2 falling, int_rst moves between cycles, exactly 36 counted bits, bit latch held low in reset,
        X never counted.
-     - logic testbench (reset-cycle bits 0, 1, X and Z lock one code), calibration bench
+     - logic testbench (reset-cycle bits 0, 1, X and Z lock one code); calibration bench by make calibration, outside
+       CI
    * - R3
      - A 12-cycle power-up reset is shorter than the 20 us start-up the startup row allows.
      - major
      - 24 reset cycles after RSTN, lock at 224 us, calibration deck from a supply ramp.
-     - calibration bench from a 5 us ramp, startup bench
+     - startup bench at every corner; calibration bench from a 5 us ramp by make calibration, outside CI
    * - R4
      - Peak X1 of 2.6 steps with 50 pF of C_int leaves 0.13 V for each stacked device at slow_cold.
      - major
@@ -56,7 +58,7 @@ specification.
      - major
      - Every switch open against a rail on a summing node, and the C_int reset switch, is a T-switch with its midpoint at
        VCM.
-     - density row at fast_hot; the leakage bench at ff, 1.08 V, 105 C closes with the corners
+     - density row at fast_hot; the leakage bench at fast_hot and at ff, 1.08 V, 105 C is an open item
    * - R7
      - With static phases the CMFB node and the summing nodes have no DC path, so the OTA benches have no operating
        point.
@@ -72,7 +74,7 @@ specification.
      - The CI CPU count was short by about a third.
      - major
      - Budget counted run by run, seconds a cycle measured on the first converter deck.
-     - speed measurement in the datasheet section 6
+     - CPU budget, section 1 and 2: measured at about 16 s a cycle, so the calibration rows run outside CI
    * - R10
      - PL at 492 ns left 18 ns for the comparator, the bit latch and the C_fb steering.
      - minor
@@ -91,6 +93,6 @@ specification.
        converter reads it as standoff. At 0.6 pF of signal and 5 pF of standoff the largest zoom code leaves mu = 0.14,
        and 0.22 with bcs capacitors.
      - major
-     - The expected density counts the pin capacitance with the sensor. The zoom range is fixed by the specification,
-       so the calibration row at 5 pF of standoff is listed as an open item.
+     - The expected density counts the pin capacitance with the sensor, so forced-code rows compare like with like.
+       The zoom range is fixed by the specification, so the calibration row at 5 pF of standoff stays open.
      - calibration bench at 5 pF of standoff

@@ -35,9 +35,11 @@ the entry says otherwise.
 
 1.4 Simulation time
    The first blocks deck took 13 s of CPU a cycle at typical, ten times the plan's estimate, because each phase edge
-   costs 50 to 100 timepoints and each timepoint evaluates about 600 PSP devices. The zoom pair was rebuilt around one
+   costs 50 to 100 timepoints and each timepoint evaluates about 500 PSP devices. The zoom pair was rebuilt around one
    shared driver and T-switch a side with a select gate a bit (182 devices down to 90), the phase buffers were cut to
-   three stages, the transient takes steps of up to 100 ns, and reltol is 3e-4 in place of 1e-4.
+   three stages, and reltol is 3e-4 in place of 1e-4. With trtol held at 1 and steps of at most 5 ns (1.2), a
+   136-cycle modulator run still takes about 36 minutes on one core, so the nine 240-cycle calibration runs do not fit
+   in CI's two hours and run by `make calibration` (CPU budget, section 2).
 
 1.5 Summing node driven by a gate, and the PCH pin by a buffer
    The first converter runs never left their power-up state: in reset, SA sat at 1.1 V and SB at 0.6 V while the OTA

@@ -85,7 +85,7 @@ module cal_sar_tb;
     always @(int_rst)
         if (watch && $realtime != last_fall && $realtime != last_pin) begin
             stray_moves++;
-            $display("error: int_rst moved at %0t ns, inside a cycle", $realtime);
+            $display("miss: int_rst moved at %0t ns, inside a cycle", $realtime);
         end
 
     // Icarus returns 1 from $isunknown of a concatenation, so reduce instead.
@@ -97,7 +97,7 @@ module cal_sar_tb;
         if (watch && unknown({zoom, int_rst, done})) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("error: unknown output at %0t ns: zoom %b int_rst %b done %b",
+                $display("miss: unknown output at %0t ns: zoom %b int_rst %b done %b",
                          $realtime, zoom, int_rst, done);
         end
 
@@ -161,7 +161,7 @@ module cal_sar_tb;
         if (watch && unknown({zoom, int_rst, done})) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("error: unknown output at P1, %0t ns", $realtime);
+                $display("miss: unknown output at P1, %0t ns", $realtime);
         end
 
         reset = (int_rst !== 1'b0);
@@ -197,7 +197,7 @@ module cal_sar_tb;
         #1;
         if (zoom !== z || int_rst !== r || done !== d) begin
             errors++;
-            $display("error: %s: zoom %b int_rst %b done %b, expected %b %b %b",
+            $display("miss: %s: zoom %b int_rst %b done %b, expected %b %b %b",
                      what, zoom, int_rst, done, z, r, d);
         end
     endtask
@@ -238,7 +238,7 @@ module cal_sar_tb;
             if (seen_zoom !== want_zoom || seen_int_rst !== want_int_rst || seen_done !== want_done) begin
                 errors++;
                 if (!reported)
-                    $display("error: cycle %0d: zoom %b int_rst %b done %b, expected %b %b %b",
+                    $display("miss: cycle %0d: zoom %b int_rst %b done %b, expected %b %b %b",
                              c, seen_zoom, seen_int_rst, seen_done, want_zoom, want_int_rst, want_done);
                 reported = 1'b1;
             end
@@ -246,7 +246,7 @@ module cal_sar_tb;
         locked_code = seen_zoom;
         if (lock_edges != LOCK) begin
             errors++;
-            $display("error: done after %0d edges, expected %0d", lock_edges, LOCK);
+            $display("miss: done after %0d edges, expected %0d", lock_edges, LOCK);
         end
     endtask
 
@@ -270,7 +270,7 @@ module cal_sar_tb;
         mu = density(cx, locked_code);
         if (range_check && (mu < 0.02 || mu > 0.14)) begin
             errors++;
-            $display("error: %s locked at mu %0.4f", name, mu);
+            $display("miss: %s locked at mu %0.4f", name, mu);
         end
         lock = "none";
         if (lock_edges >= 0)
@@ -291,7 +291,7 @@ module cal_sar_tb;
         calibrate(cx, mode, kept);
         if (locked_code != kept[5]) begin
             errors++;
-            $display("error: %s locked code %0d, reference %0d", name, locked_code, kept[5]);
+            $display("miss: %s locked code %0d, reference %0d", name, locked_code, kept[5]);
         end
         report(name, cx, 1'b1);
     endtask
@@ -337,7 +337,7 @@ module cal_sar_tb;
                 sensor_case({"reset_bits_", standoff, "_", label(mode)}, cx, mode);
                 if (locked_code != held_code) begin
                     failures++;
-                    $display("error: reset bits %s moved the code from %0d to %0d", label(mode), held_code, locked_code);
+                    $display("miss: reset bits %s moved the code from %0d to %0d", label(mode), held_code, locked_code);
                 end
                 mode = mode.next();
             end
@@ -388,7 +388,7 @@ module cal_sar_tb;
             cycle(6.6, HELD);
             if (seen_zoom !== 5'd10 || seen_int_rst !== 1'b0 || seen_done !== 1'b0) begin
                 errors++;
-                $display("error: forced cycle %0d: zoom %b int_rst %b done %b", c, seen_zoom, seen_int_rst, seen_done);
+                $display("miss: forced cycle %0d: zoom %b int_rst %b done %b", c, seen_zoom, seen_int_rst, seen_done);
             end
         end
         #300 force_code = 5'd21;

@@ -35,23 +35,31 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The table below is spec/table.md of the CI run named in its heading. Every figure comes from transistor-level
-schematics with estimated wire loads, the logic acting through d_cosim, unless its row says "RTL". No block is drawn
-yet, so no figure comes from an extracted layout.
+The table below is spec/table.md of the CI run named in its heading, a whole `signoff run` of
+signoff/thefloatcdc.toml from `.ci/run` on a fresh clone. Every transistor figure comes from schematics with estimated
+wire loads, with the logic acting through d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
 
 RESULTS_TABLE
 
-Open items are listed, with their reasons, in signoff/pending, which CI prints.
+The density rows compare the decimated density with (C_x - C_zoom) / C_fb, where C_zoom and C_fb are measured in the
+same deck from replica cap_cmim units at that corner. The bench puts 2 pF of pin capacitance on each electrode. It sits
+at a fixed potential, as the still target does, so the converter reads it as standoff, and C_x in the expected density
+is the electrode's whole capacitance (signal, standoff and pin).
+
+The calibration rows are not judged in CI, because the nine 240-cycle calibration runs take about an hour of CPU each
+(CPU budget, section 2). They run by `make calibration`. CALIBRATION_STATUS
+
+Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## 3 Use
 
 On a fresh machine with the tools of the `chip` image (ngspice 45, Icarus Verilog 13, Yosys, and `signoff`):
 
     make demo          # calibrate, then convert a 3.3 pF sensor with 2.5 pF of standoff at typical; prints the density
-    bash .ci/run       # installs the Python packages, builds, runs the tests and the whole sign-off
+    bash .ci/run       # installs the Python packages, builds, runs the tests and the whole sign-off (about 50 min)
 
 `make demo` runs the calibration bench and then the modulator bench with the locked code forced, and prints
-`locked_code`, `density` and `density_expected`. Other sensors are given as `CSIG=6p CSTAND=1p make demo`.
+`locked_code`, `density` and `density_expected`. It takes about an hour and a half of CPU. Other sensors are given as `CSIG=6p CSTAND=1p make demo`.
 
 ## 4 Sign-off
 
