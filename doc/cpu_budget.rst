@@ -12,25 +12,29 @@ thefloatcdc CPU budget
 The plan counted 1.5 s of CPU a modulator cycle for about 300 PSP devices. The converter as built has about 500 PSP
 devices, and ngspice holds trtol at 1 while the logic is co-simulated. Each phase edge costs 50 to 100 timepoints.
 
-The figures below were taken from the CI run named in the table, with eight runs sharing eight cores, so each run had
-about one core.
+The figures below come from two fresh-clone CI runs, of commits 4288931 and 015f3cf, with eight converter runs
+sharing eight cores, so each run had about one core (ps showed CPU time equal to wall time within 0.3%). The first
+run was stopped after its modulator runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 34 12 24 30
 
    * - Run
      - Cycles
-     - Wall time
+     - CPU time
      - CPU a cycle
-   * - modulator, slow_cold, 0.6 pF
+   * - modulator, seven runs, all corners
      - 136
-     - MOD_SLOW_MIN
-     - MOD_SLOW_S
-   * - modulator, typical, three sensors
-     - 136
-     - MOD_TYP_MIN
-     - MOD_TYP_S
+     - 31 to 40 min each
+     - about 14 to 17 s
+   * - spec check, whole (015f3cf)
+     - 7 x 136
+     - 2371 s of wall time
+     - not separable
+
+The slowest run was the modulator at slow_cold with 0.6 pF, the last to finish in both runs. That is about ten times
+the plan's 1.5 s a cycle.
 
 2 Recount
 =========

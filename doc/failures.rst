@@ -114,3 +114,9 @@ the entry says otherwise.
 4.2 Two Icarus versions
    /usr/bin/iverilog is version 12 and the one on PATH is version 13. build/cal_sar.vvp must be built by the version
    whose libvvp ngspice loads, so the Makefile calls the one on PATH.
+
+4.3 Planted logic fault read as a crash
+   In the CI run of commit 015f3cf the off-by-one SAR threshold was not counted as caught: the testbench printed each
+   miss as "error: ...", a word that marks a run as broken, so the bench gave no figure instead of failures = 1. The
+   testbench now prints misses as "miss: ...". With the patch applied it prints failures = 1 and exits 0, and without
+   it failures = 0.

@@ -39,7 +39,33 @@ The table below is spec/table.md of the CI run named in its heading, a whole `si
 signoff/thefloatcdc.toml from `.ci/run` on a fresh clone. Every transistor figure comes from schematics with estimated
 wire loads, with the logic acting through d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+The run: `.ci/run` on a fresh clone of commit 015f3cf, 2026-12-21, on eight cores (spec check 2371 s, whole run
+about 41 minutes). Its spec check ended OPEN, with every miss on the pending list. Its faults check failed, because
+the logic testbench printed misses in a form that reads as a crash; that was mended in the next commit and checked by
+running the testbench with and without the planted patch, not by another whole run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.4892 | % FS | typical code=10 csig=6p cstand=2p | 0.4653 | 0.4892 | met on the schematic |
+| Decimated density error, forced zoom code, 128 cycles | at most 1 | 0.6839 | % FS | fast_hot code=10 csig=6p cstand=2p | 0.4174 | 0.6839 | met on the schematic |
+| Supply power while converting, largest sensor | at most 2 | 0.4032 | mW | typical code=10 csig=6p cstand=2p | 0.4032 | 0.4032 | met on the schematic |
+| Time from reset release to a locked zoom code | at most 250 |  | us |  |  |  | not measured |
+| Minimum sensor's density at the locked code | at least 0.02, at most 0.14 |  |  |  |  |  | not measured |
+| First-integrator OTA DC gain | at least 60 | 73.493 | dB | fast_hot | 73.493 | 75.918 | met on the schematic |
+| First-integrator loop phase margin | at least 55 | 90.478 | deg | slow_cold | 90.478 | 99.182 | met on the schematic |
+| Second-integrator loop phase margin | at least 55 | 83.676 | deg | slow_cold | 83.676 | 86.518 | met on the schematic |
+| Decision time for a 100 uV input of either sign | at most 20 | 2.9405 | ns | slow_cold | 0.87608 | 2.9405 | met on the schematic |
+| Supply ramp to settled integrator common modes | at most 20 | 8.0587 | us | fast_hot | 5.0548 | 8.0587 | met on the schematic |
+| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 |  | dB |  |  |  | not measured |
+| Decimated output shift from its value at nominal capacitances | at most 0.2 |  | % FS |  |  |  | not measured |
+| Model against transistors, decimated density | at most 1 |  | % FS |  |  |  | not measured |
+| Self-checking calibration bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Dynamic range in 1 kHz, stretch | at least 84 |  | dB |  |  |  | not measured (stretch) |
+| Target-node interference rejection, pair 1% apart | at least 60 |  | dB |  |  |  | not measured (stretch) |
 
 The density rows compare the decimated density with (C_x - C_zoom) / C_fb, where C_zoom and C_fb are measured in the
 same deck from replica cap_cmim units at that corner. The bench puts 2 pF of pin capacitance on each electrode. It sits
@@ -47,7 +73,8 @@ at a fixed potential, as the still target does, so the converter reads it as sta
 is the electrode's whole capacitance (signal, standoff and pin).
 
 The calibration rows are not judged in CI, because the nine 240-cycle calibration runs take about an hour of CPU each
-(CPU budget, section 2). They run by `make calibration`. CALIBRATION_STATUS
+(CPU budget, section 2). They run by `make calibration`. At the time of this README the three typical-corner runs were under way and no calibration figure had
+been recorded; the slow_cold and fast_hot runs have not been made.
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
