@@ -91,8 +91,10 @@ slow_cold. The common-mode step is rejected by the preamplifier tails.
 
 The comparator bench drives the adder through 2 kohm and 0.2 pF per input, clocks it through the phases block, and sets
 Y to +100 uV and -100 uV on alternate cycles at the strobe. It reads the bit and both steered gates of the C_fb block,
-whose own phases hold P2 high so that the gates follow the bit. The figures below were printed by
-``signoff sim signoff/thefloatcdc.toml comparator --corner CORNER``.
+whose own phases hold P2 high so that the gates follow the bit. The KL to BIT figures below were printed by
+``signoff sim signoff/thefloatcdc.toml comparator --corner CORNER`` before the cfb steering net was renamed (failure
+log 1.5). The delay_ns figures are from the CI run of commit 015f3cf, after the rename, which shortened the steering
+path.
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +109,17 @@ whose own phases hold P2 high so that the gates follow the bit. The figures belo
      - 1.92 ns
      - 0.39 ns
    * - KL to steered C_fb gate (delay_ns)
-     - 3.15 ns
-     - 6.39 ns
-     - 2.28 ns
+     - 1.31 ns
+     - 2.94 ns
+     - 0.88 ns
    * - wrong_decisions
      - 0
      - 0
      - 0
 
 The budget from KL to the steered gate is 15 ns at slow_cold, and the limit on delay_ns is 20 ns. Most of the path
-lies in the steering logic and gate drivers of the C_fb block. The same bench at ss, 1.08 V, 105 C gave 4.82 ns, and at
-ff, 1.08 V, 105 C gave 2.96 ns.
+lies in the steering logic and gate drivers of the C_fb block. Before the rename, the same bench at ss, 1.08 V, 105 C
+gave 4.82 ns, and at ff, 1.08 V, 105 C gave 2.96 ns; these crossings were not repeated after it.
 
 The comparator alone, strobed after a 5 mV decision of the other sign, resolves 10 uV of either sign at all three
 corners. The preamplifier offset from device mismatch, over 20 seeds at typical, is 2.7 mV (one sigma) referred to Y.
