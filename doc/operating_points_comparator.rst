@@ -92,9 +92,9 @@ slow_cold. The common-mode step is rejected by the preamplifier tails.
 The comparator bench drives the adder through 2 kohm and 0.2 pF per input, clocks it through the phases block, and sets
 Y to +100 uV and -100 uV on alternate cycles at the strobe. It reads the bit and both steered gates of the C_fb block,
 whose own phases hold P2 high so that the gates follow the bit. The KL to BIT figures below were printed by
-``signoff sim signoff/thefloatcdc.toml comparator --corner CORNER`` before the cfb steering net was renamed (failure
-log 1.5). The delay_ns figures are from the CI run of commit 015f3cf, after the rename, which shortened the steering
-path.
+``signoff sim signoff/thefloatcdc.toml comparator --corner CORNER`` before the cfb steering net was renamed
+(thefloatcdc failures, 1.5). The delay_ns figures are from the CI run of commit 015f3cf, after the rename, which
+shortened the steering path.
 
 .. list-table::
    :header-rows: 1

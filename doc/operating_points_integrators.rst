@@ -150,7 +150,8 @@ The input pair gm is 1.03 mS at typical, 1.26 mS at slow_cold and 0.85 mS at fas
 4 Bench results
 ===============
 
-The results of the three benches at each corner are listed in the table below. The phase margin row takes the worse of
+The results of the three benches at each corner are listed in the table below. They were printed by `signoff sim`
+at each corner, and the row figures are the same in the CI run of commit 015f3cf. The phase margin row takes the worse of
 the two phases (ota1: P1 loads or C_fb alone; ota2: K1 transfer or K2 hold). The swing gain is taken with (OUTP - OUTN)
 held at ±0.364 VDD, the peak X1.
 
