@@ -23,9 +23,10 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-check: test signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# the pending list is printed whatever the verdict
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo: all
 	scripts/demo.sh
