@@ -73,8 +73,18 @@ at a fixed potential, as the still target does, so the converter reads it as sta
 is the electrode's whole capacitance (signal, standoff and pin).
 
 The calibration rows are not judged in CI, because the nine 240-cycle calibration runs take about an hour of CPU each
-(CPU budget, section 2). They run by `make calibration`. At the time of this README the three typical-corner runs were under way and no calibration figure had
-been recorded; the slow_cold and fast_hot runs have not been made.
+(CPU budget, section 2). They run by `make calibration`. The three typical-corner runs were made by
+`signoff sim sweeps/calibration.toml calibration --corner typical` on the tree of commit 015f3cf. They are listed in
+the table below, on schematics with the logic acting. The slow_cold and fast_hot runs have not been made.
+
+| Standoff | Locked code | Lock time after RSTN | Minimum sensor's density (limit 0.02 to 0.14) |
+|---|---|---|---|
+| 0 pF | 9 | 223.99 us | 0.0797 |
+| 2.5 pF | 21 | 223.99 us | 0.0894 |
+| 5 pF | 31 | 223.99 us | 0.1391 |
+
+At 5 pF of standoff the search ends at the largest code, and the density only just meets the limit at typical. With
+the 10% smaller bcs capacitors at fast_hot it comes to about 0.22 by hand calculation.
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
