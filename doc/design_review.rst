@@ -37,12 +37,13 @@ specification.
      - Logic clocked on P2 falling, int_rst moves between cycles, exactly 36 counted bits, bit latch held low in reset,
        X never counted.
      - logic testbench (reset-cycle bits 0, 1, X and Z lock one code); calibration bench by make calibration, outside
-       CI
+       CI (typical: locked at 223.99 us at 0, 2.5 and 5 pF of standoff)
    * - R3
      - A 12-cycle power-up reset is shorter than the 20 us start-up the startup row allows.
      - major
      - 24 reset cycles after RSTN, lock at 224 us, calibration deck from a supply ramp.
-     - startup bench at every corner; calibration bench from a 5 us ramp by make calibration, outside CI
+     - startup bench at every corner; calibration bench from a 5 us ramp by make calibration, outside CI, run at
+       typical only
    * - R4
      - Peak X1 of 2.6 steps with 50 pF of C_int leaves 0.13 V for each stacked device at slow_cold.
      - major
