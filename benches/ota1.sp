@@ -103,7 +103,7 @@ let tail_vsd_v = v(vdd)-v(xdut.xota.tail)
 let tail_margin_v = tail_vsd_v-@n.xdut.xota.xmt.nsg13_lv_pmos[vdss]
 let gm_input_ms = 1000*@n.xdut.xota.xm1.nsg13_lv_pmos[gm]
 let tail_current_ua = 1e6*@n.xdut.xota.xmt.nsg13_lv_pmos[ids]
-let fold_v = v(xdut.xota.fp)
+let fold_v = v(xdut.fp)
 print out_cm_v out_cm_error_mv tail_vsd_v tail_margin_v gm_input_ms tail_current_ua fold_v
 let xhalf = 0.182*v(vdd)
 let xnhalf = -xhalf

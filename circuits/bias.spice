@@ -23,6 +23,35 @@ XM3  GATE dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ as in integ1
 XM4  dref dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ as in integ1
 .ends bias_boost
 
+* ------------------------------------------------------------------
+* Half-OTA replica and PB1 servo
+* ------------------------------------------------------------------
+
+* PB1 is servoed until a 1/7.5 copy of one OTA half, its input at VCM,
+* holds its output at VCM. The OTA tails and loads then balance at
+* every corner, so an OTA whose CMFB node is held at PB1 (CMRST) still
+* has its outputs within a few mV of VCM. The copy carries no current
+* into VCM, so the servo's own offset moves only the copy's output.
+.subckt bias_replica RO PB1 PB2 NB1 NB2 VCM VDD VSS
+XRT   rt   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, half-tail copy
+XRI   rf   VCM  rt  rt  sg13_lv_pmos w=100u l=1u   ng=10   $ input copy, well on its source as in the OTA
+XRS   rf   NB1  VSS VSS sg13_lv_nmos w=12u  l=2u   ng=4    $ sink unit x4
+XRC   RO   rg   rf  VSS sg13_lv_nmos w=10u  l=0.5u ng=2    $ cascode unit x2
+XRB   rf   NB2  rg  PB1 VDD VSS bias_boost
+XRPC  RO   PB2  rp  VDD sg13_lv_pmos w=20u  l=0.5u ng=2    $ cascode unit x2
+XRL   rp   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, load copy
+.ends bias_replica
+
+* servo amplifier, Miller-compensated across the copy
+.subckt bias_servo RO VCM PB1 N0 VDD VSS
+XAT   at   N0   VSS VSS sg13_lv_nmos w=3u   l=2u           $ sink unit x1, 2.5 uA
+XA1   ad   RO   at  VSS sg13_lv_nmos w=4u   l=1u           $ weak inversion, low offset
+XA2   PB1  VCM  at  VSS sg13_lv_nmos w=4u   l=1u           $ as XA1
+XA3   ad   ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ long load against offset
+XA4   PB1  ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ as XA3
+XCM   RO   PB1  cap_cmim w=36.5u l=36.5u                   $ 2 pF, settles the servo in 0.1 us
+.ends bias_servo
+
 .subckt bias IREF VCM PB1 PB2 NB1 NB2 ICMP VDD VSS
 
 * ------------------------------------------------------------------
@@ -72,29 +101,13 @@ XMRC  NB1  gr   d4  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4, same
 XMRS  d4   NB1  VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4
 
 * ------------------------------------------------------------------
-* PMOS source gate PB1 from a half-OTA replica
+* PMOS source gate PB1 from the replica
 * ------------------------------------------------------------------
 
-* PB1 is servoed until a 1/7.5 copy of one OTA half, its input at VCM,
-* holds its output at VCM. The OTA tails and loads then balance at
-* every corner, so an OTA whose CMFB node is held at PB1 (CMRST) still
-* has its outputs within a few mV of VCM. The copy carries no current
-* into VCM, so the servo's own offset moves only the copy's output.
-XRT   rt   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, half-tail copy
-XRI   rf   VCM  rt  rt  sg13_lv_pmos w=100u l=1u   ng=10   $ input copy, well on its source as in the OTA
-XRS   rf   NB1  VSS VSS sg13_lv_nmos w=12u  l=2u   ng=4    $ sink unit x4
-XRC   ro   rg   rf  VSS sg13_lv_nmos w=10u  l=0.5u ng=2    $ cascode unit x2
-XRB   rf   NB2  rg  PB1 VDD VSS bias_boost
-XRPC  ro   PB2  rp  VDD sg13_lv_pmos w=20u  l=0.5u ng=2    $ cascode unit x2
-XRL   rp   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, load copy
-
-* servo amplifier, Miller-compensated across the copy
-XAT   at   n0   VSS VSS sg13_lv_nmos w=3u   l=2u           $ sink unit x1, 2.5 uA
-XA1   ad   ro   at  VSS sg13_lv_nmos w=4u   l=1u           $ weak inversion, low offset
-XA2   PB1  VCM  at  VSS sg13_lv_nmos w=4u   l=1u           $ as XA1
-XA3   ad   ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ long load against offset
-XA4   PB1  ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ as XA3
-XCM   ro   PB1  cap_cmim w=36.5u l=36.5u                   $ 2 pF, settles the servo in 0.1 us
+* the servo is a subcircuit of its own so that the loops bench can
+* break it at its output
+XREP  ro   PB1  PB2 NB1 NB2 VCM VDD VSS bias_replica
+XSRV  ro   VCM  PB1 n0  VDD VSS bias_servo
 
 * ------------------------------------------------------------------
 * Comparator current

@@ -30,7 +30,7 @@ XM4  dref dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ as XM3
 * ------------------------------------------------------------------
 
 * SA is inverting toward OUTP, SB toward OUTN
-.subckt integ1_ota SA SB OUTP OUTN CMC PB1 PB2 NB1 NB2 VDD VSS
+.subckt integ1_ota SA SB OUTP OUTN CMC FP FN GP GN PB1 PB2 NB1 VDD VSS
 
 * The input wells sit on the tail, not on VDD. Without body effect
 * the pair needs 17 mV less VSG, which the tail needs at slow_cold
@@ -44,8 +44,6 @@ XMS1  FP   NB1  VSS  VSS  sg13_lv_nmos w=90u  l=2u   ng=30   $ sink unit x30, 75
 XMS2  FN   NB1  VSS  VSS  sg13_lv_nmos w=90u  l=2u   ng=30   $ as XMS1
 XMC1  OUTP GP   FP   VSS  sg13_lv_nmos w=75u  l=0.5u ng=15   $ cascode unit x15, 37.5 uA
 XMC2  OUTN GN   FN   VSS  sg13_lv_nmos w=75u  l=0.5u ng=15   $ as XMC1
-XBP   FP   NB2  GP   PB1  VDD VSS integ1_boost
-XBN   FN   NB2  GN   PB1  VDD VSS integ1_boost
 
 * PMOS loads, gates on the CMFB node
 XMPC1 OUTP PB2  CP   VDD  sg13_lv_pmos w=150u l=0.5u ng=15   $ cascode unit x15
@@ -62,7 +60,11 @@ XMP2  CN   CMC  VDD  VDD  sg13_lv_pmos w=300u l=1u   ng=30   $ as XMP1
 .subckt integ1 SA SB OUTP OUTN FBP FBN CMRST K1 K1B K2 K2B CA CAB CB CBB RST RSTB VCM
 + PB1 PB2 NB1 NB2 VDD VSS
 
-XOTA SA SB OUTP OUTN CMC PB1 PB2 NB1 NB2 VDD VSS integ1_ota
+XOTA SA SB OUTP OUTN CMC FP FN GP GN PB1 PB2 NB1 VDD VSS integ1_ota
+* the boosters sit outside the OTA so that the loops bench can break
+* each one at its output
+XBP  FP NB2 GP PB1 VDD VSS integ1_boost
+XBN  FN NB2 GN PB1 VDD VSS integ1_boost
 
 * ------------------------------------------------------------------
 * Integration capacitors, 12 units of 6 pF a side

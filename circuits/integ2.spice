@@ -28,7 +28,7 @@ XM4  dref dref VSS  VSS sg13_lv_nmos w=2u  l=2u        $ as XM3
 * ------------------------------------------------------------------
 
 * SP is inverting toward OUTP, SN toward OUTN
-.subckt integ2_ota SP SN OUTP OUTN CMC PB1 PB2 NB1 NB2 VDD VSS
+.subckt integ2_ota SP SN OUTP OUTN CMC FP FN GP GN PB1 PB2 NB1 VDD VSS
 
 * input wells on the tail, as in integ1
 XMT   tail PB1  VDD  VDD  sg13_lv_pmos w=160u l=1u   ng=16   $ source unit x16, 20 uA
@@ -40,8 +40,6 @@ XMS1  FP   NB1  VSS  VSS  sg13_lv_nmos w=24u  l=2u   ng=8    $ sink unit x8, 20 
 XMS2  FN   NB1  VSS  VSS  sg13_lv_nmos w=24u  l=2u   ng=8    $ as XMS1
 XMC1  OUTP GP   FP   VSS  sg13_lv_nmos w=20u  l=0.5u ng=4    $ cascode unit x4, 10 uA
 XMC2  OUTN GN   FN   VSS  sg13_lv_nmos w=20u  l=0.5u ng=4    $ as XMC1
-XBP   FP   NB2  GP   PB1  VDD VSS integ2_boost
-XBN   FN   NB2  GN   PB1  VDD VSS integ2_boost
 
 * PMOS loads, gates on the CMFB node
 XMPC1 OUTP PB2  CP   VDD  sg13_lv_pmos w=40u  l=0.5u ng=4    $ cascode unit x4
@@ -58,7 +56,11 @@ XMP2  CN   CMC  VDD  VDD  sg13_lv_pmos w=80u  l=1u   ng=8    $ as XMP1
 .subckt integ2 INP INN OUTP OUTN FBP FBN CMRST K1 K1B K2 K2B CA CAB CB CBB RST RSTB VCM
 + PB1 PB2 NB1 NB2 VDD VSS
 
-XOTA SP SN OUTP OUTN CMC PB1 PB2 NB1 NB2 VDD VSS integ2_ota
+XOTA SP SN OUTP OUTN CMC FP FN GP GN PB1 PB2 NB1 VDD VSS integ2_ota
+* the boosters sit outside the OTA so that the loops bench can break
+* each one at its output
+XBP  FP NB2 GP PB1 VDD VSS integ2_boost
+XBN  FN NB2 GN PB1 VDD VSS integ2_boost
 
 * ------------------------------------------------------------------
 * Integration capacitors, 2 pF a side
