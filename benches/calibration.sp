@@ -3,7 +3,7 @@ calibration bench: supply ramp, reset release, SAR search of the zoom code
 * calibration.sp  zoom code locked after power-up
 * ------------------------------------------------------------------
 
-.param vdd=1.2 csig=0.6p cstand=2.5p cpin=2p pch0=0
+.param vdd=1.2 csig=0.6p cstand=2.5p cpin=1p pch0=0
 .csparam csig=csig
 .csparam cstand=cstand
 .csparam vdd=vdd

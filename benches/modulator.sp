@@ -3,7 +3,7 @@ modulator bench: forced zoom code, static sensor, 8 reset and 128 counted cycles
 * modulator.sp  density and power with a forced zoom code
 * ------------------------------------------------------------------
 
-.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=2p
+.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=1p
 .csparam code=code
 .csparam vdd=vdd
 .csparam cpin=cpin
