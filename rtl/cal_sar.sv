@@ -17,8 +17,8 @@ module cal_sar (
     // Two of the 24 start-up cycles pass in the release synchronizer.
     localparam int STARTUP   = 22;
     localparam int RESET     = 4;
-    localparam int STEP      = 40;
-    localparam int THRESHOLD = 357;
+    localparam int STEP      = 28;
+    localparam int THRESHOLD = 161;
 
     logic [1:0] release_sync;
     logic       run;

@@ -8,10 +8,10 @@ module cal_sar_tb;
     localparam real C_FB      = 10.0;
     localparam real C_UNIT    = 0.2;
     localparam int  STARTUP   = 24;
-    localparam int  STEP      = 40;
+    localparam int  STEP      = 28;
     localparam int  RESET     = 4;
-    localparam int  COUNTED   = 36;
-    localparam int  THRESHOLD = 357;
+    localparam int  COUNTED   = 24;
+    localparam int  THRESHOLD = 161;
     localparam int  LOCK      = STARTUP + 5 * STEP;
     localparam int  RUN       = LOCK + 16;
 
@@ -129,7 +129,7 @@ module cal_sar_tb;
         return (cx - C_UNIT * code) / C_FB;
     endfunction
 
-    // SAR on the same model with exactly the 36 released bits of each step
+    // SAR on the same model with exactly the 24 released bits of each step
     task automatic reference(input real cx, output codes_t kept);
         real  a;
         real  b;
@@ -283,15 +283,23 @@ module cal_sar_tb;
     endtask
 
     // standard case from reset release
-    task automatic sensor_case(input string name, input real cx, input reset_bit_t mode);
+    task automatic sensor_case(input string name, input real cx, input reset_bit_t mode, input int expected);
         codes_t kept;
         reference(cx, kept);
+        if (kept[5] != expected) begin
+            errors++;
+            $display("miss: %s reference code %0d, expected %0d", name, kept[5], expected);
+        end
         hold_reset(3, cx);
         rst_n = 1'b1;
         calibrate(cx, mode, kept);
         if (locked_code != kept[5]) begin
             errors++;
             $display("miss: %s locked code %0d, reference %0d", name, locked_code, kept[5]);
+        end
+        if (locked_code != expected) begin
+            errors++;
+            $display("miss: %s locked code %0d, expected %0d", name, locked_code, expected);
         end
         report(name, cx, 1'b1);
     endtask
@@ -314,27 +322,29 @@ module cal_sar_tb;
         verdict("power_up_reset");
 
         // standoffs with a 0.6 pF signal, and more sensors
-        sensor_case("standoff_0p0", 0.6, HELD);
-        sensor_case("standoff_2p5", 3.1, HELD);
-        sensor_case("standoff_5p0", 5.6, HELD);
-        sensor_case("sensor_0p30", 0.3, HELD);
-        sensor_case("sensor_1p65", 1.65, HELD);
-        sensor_case("sensor_3p30", 3.3, HELD);
-        sensor_case("sensor_4p47", 4.47, HELD);
-        sensor_case("sensor_6p25", 6.25, HELD);
-        sensor_case("sensor_7p05", 7.05, HELD);
+        sensor_case("standoff_0p0", 0.6, HELD, 0);
+        sensor_case("standoff_2p5", 3.1, HELD, 12);
+        sensor_case("standoff_5p0", 5.6, HELD, 24);
+        sensor_case("sensor_0p30", 0.3, HELD, 0);
+        sensor_case("sensor_1p65", 1.65, HELD, 4);
+        sensor_case("sensor_3p30", 3.3, HELD, 13);
+        sensor_case("sensor_4p47", 4.47, HELD, 19);
+        sensor_case("sensor_6p25", 6.25, HELD, 27);
+        sensor_case("sensor_7p05", 7.05, HELD, 31);
 
         // reset-cycle bits 0, 1, X and Z in every step
         for (int i = 0; i < 3; i++) begin
             real   cx;
             string standoff;
+            int    code;
             cx = 0.6 + 2.5 * i;
             standoff = (i == 0) ? "0p0" : (i == 1) ? "2p5" : "5p0";
-            sensor_case({"reset_bits_", standoff, "_", label(HELD)}, cx, HELD);
+            code = (i == 0) ? 0 : (i == 1) ? 12 : 24;
+            sensor_case({"reset_bits_", standoff, "_", label(HELD)}, cx, HELD, code);
             held_code = locked_code;
             mode = LOW;
             repeat (4) begin
-                sensor_case({"reset_bits_", standoff, "_", label(mode)}, cx, mode);
+                sensor_case({"reset_bits_", standoff, "_", label(mode)}, cx, mode, code);
                 if (locked_code != held_code) begin
                     failures++;
                     $display("miss: reset bits %s moved the code from %0d to %0d", label(mode), held_code, locked_code);
