@@ -52,22 +52,23 @@ XA4   PB1  ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ as XA3
 XCM   RO   PB1  cap_cmim w=36.5u l=36.5u                   $ 2 pF, settles the servo in 0.1 us
 .ends bias_servo
 
-.subckt bias IREF VCM PB1 PB2 NB1 NB2 ICMP VDD VSS
+* references, mirrors and VCM
+.subckt bias_ref IREF VCM PB2 NB1 NB2 ICMP N0 VDD VSS
 
 * ------------------------------------------------------------------
 * Reference input
 * ------------------------------------------------------------------
 
 * stacked diode, so that the cascoded copies below see the drain
-* voltage of n0 and follow IREF closely
-XM0A  n0   n0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA
-XM0B  IREF IREF n0  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4
+* voltage of N0 and follow IREF closely
+XM0A  N0   N0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA
+XM0B  IREF IREF N0  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4
 
 * ------------------------------------------------------------------
 * PMOS reference gate
 * ------------------------------------------------------------------
 
-XM1A  n1   n0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA copy
+XM1A  n1   N0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA copy
 XM1B  pbr  IREF n1  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4
 XMP1  p1   pbr  VDD VDD sg13_lv_pmos w=80u l=1u   ng=8   $ source unit x8
 XMP1C pbr  PB2  p1  VDD sg13_lv_pmos w=40u l=0.5u ng=4   $ cascode unit x4, keeps p1 at the OTA VSD
@@ -77,7 +78,7 @@ XMP1C pbr  PB2  p1  VDD sg13_lv_pmos w=40u l=0.5u ng=4   $ cascode unit x4, keep
 * ------------------------------------------------------------------
 
 * 10 uA through 20 kohm leaves the PMOS sources 0.2 V of VSD
-XM2A  n2   n0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA copy
+XM2A  n2   N0   VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4, 10 uA copy
 XM2B  PB2  IREF n2  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4
 XRP   VDD  p2   VSS rppd w=0.5u l=38u                    $ about 20 kohm
 XMP2  PB2  PB2  p2  VDD sg13_lv_pmos w=40u l=0.5u ng=4   $ cascode unit x4, VSG of the OTA cascodes
@@ -101,15 +102,6 @@ XMRC  NB1  gr   d4  VSS sg13_lv_nmos w=20u l=0.5u ng=4   $ cascode unit x4, same
 XMRS  d4   NB1  VSS VSS sg13_lv_nmos w=12u l=2u   ng=4   $ sink unit x4
 
 * ------------------------------------------------------------------
-* PMOS source gate PB1 from the replica
-* ------------------------------------------------------------------
-
-* the servo is a subcircuit of its own so that the loops bench can
-* break it at its output
-XREP  ro   PB1  PB2 NB1 NB2 VCM VDD VSS bias_replica
-XSRV  ro   VCM  PB1 n0  VDD VSS bias_servo
-
-* ------------------------------------------------------------------
 * Comparator current
 * ------------------------------------------------------------------
 
@@ -124,4 +116,16 @@ XRV1  VDD  VCM  VSS rppd w=0.5u l=288u                   $ about 150 kohm, 4 uA 
 XRV2  VCM  VSS  VSS rppd w=0.5u l=288u                   $ as XRV1
 XCV   VCM  VSS  cap_cmim w=57.7u l=57.7u                 $ 5 pF, holds VCM against switch charge
 
+.ends bias_ref
+
+* ------------------------------------------------------------------
+* Bias generator
+* ------------------------------------------------------------------
+
+* the PB1 servo is a subcircuit of its own so that the loops bench can
+* break it at its output
+.subckt bias IREF VCM PB1 PB2 NB1 NB2 ICMP VDD VSS
+XREF  IREF VCM PB2 NB1 NB2 ICMP n0 VDD VSS bias_ref
+XREP  ro   PB1 PB2 NB1 NB2 VCM VDD VSS bias_replica
+XSRV  ro   VCM PB1 n0  VDD VSS bias_servo
 .ends bias

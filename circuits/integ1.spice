@@ -23,6 +23,7 @@ XM1  GATE FOLD tail VDD sg13_lv_pmos w=4u  l=1u        $ VSG above the cascode V
 XM2  dref REF  tail VDD sg13_lv_pmos w=4u  l=1u        $ as XM1
 XM3  GATE dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ long, sets the booster gain of about 20
 XM4  dref dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ as XM3
+XCC  GATE VSS  cap_cmim w=7u l=7u                      $ 75 fF, keeps the booster crossing under the fold pole
 .ends integ1_boost
 
 * ------------------------------------------------------------------
