@@ -35,7 +35,23 @@ demo: all
 calibration: all
 	signoff sim sweeps/calibration.toml calibration --out build/calibration
 
+# block benches at the four corner crossings, and leakage at fast_hot
+CROSSINGS        = slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES = comparator ota2 leakage loops ota1 startup
+
+crossings:
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench/$$corner || status=1; \
+	  done; \
+	done; \
+	signoff sim sweeps/crossings.toml leakage --corner fast_hot \
+	  --out build/crossings/leakage/fast_hot || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo calibration clean
+.PHONY: all logic gmid test signoff check demo calibration crossings clean
