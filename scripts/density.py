@@ -14,8 +14,10 @@ import numpy as np
 
 PERIOD = 1e-6
 SAMPLE_AT = 0.95e-6
+STATE_AT = 0.995e-6
 BOXCAR = 43
 COUNTED = 128
+BALANCED = 24
 
 
 class BadInput(Exception):
@@ -39,8 +41,8 @@ def decimate(bits, length=BOXCAR):
     return float(np.dot(weights, 2 * bits[-len(weights):] - 1))
 
 
-def read_waves(path):
-    """Columns of a wrdata file: time, BIT, time, RST."""
+def read_signals(path, count):
+    """Signals of a wrdata file, each written as a time column and a value column."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
@@ -50,15 +52,21 @@ def read_waves(path):
         raise BadInput(f"{path}: not a table of numbers ({error})") from None
     if data.size == 0:
         raise BadInput(f"{path}: empty")
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise BadInput(f"{path}: expected 4 finite columns, found {data.shape[1]}")
+    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: expected {2 * count} finite columns, found {data.shape[1]}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BadInput(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def counted_bits(time, bit, reset, vdd, count=COUNTED):
-    """BIT sampled late in each cycle once the integrators leave their power-up reset."""
+def read_waves(path):
+    """Time, BIT and RST of a modulator run."""
+    time, (bit, reset) = read_signals(path, 2)
+    return time, bit, reset
+
+
+def first_counted(time, bit, reset, vdd):
+    """Index of the first cycle after the power-up reset, with BIT and RST at clean levels from there on."""
     samples = np.arange(SAMPLE_AT, time[-1], PERIOD)
     bit_at = np.interp(samples, time, bit)
     reset_at = np.interp(samples, time, reset)
@@ -76,10 +84,40 @@ def counted_bits(time, bit, reset, vdd, count=COUNTED):
             raise BadInput(f"{name} is between levels at {when * 1e6:.2f} us")
     if np.any(reset_at[first:] > 0.5 * vdd):
         raise BadInput("reset rose again during the counted cycles")
-    bits = (bit_at[first:first + count] > 0.5 * vdd).astype(int)
+    return first, (bit_at > 0.5 * vdd).astype(int)
+
+
+def counted_bits(time, bit, reset, vdd, count=COUNTED):
+    """BIT sampled late in each cycle once the integrators leave their power-up reset."""
+    first, bits = first_counted(time, bit, reset, vdd)
+    bits = bits[first:first + count]
     if len(bits) < count:
         raise BadInput(f"only {len(bits)} counted cycles, {count} needed")
     return bits
+
+
+def balance_density(time, bit, reset, plates, vdd, count):
+    """Density from the first integrator's charge: each cycle's change is fitted as a - f*s + g*c.
+
+    s is the bit as +-1 and c the swap state, which alternates. The C_int difference is read after P2 and before
+    the swap, and the first cycle after the release is left out because it carries the reset switch's charge.
+    """
+    first, bits = first_counted(time, bit, reset, vdd)
+    if len(bits) - first < count:
+        raise BadInput(f"only {len(bits) - first} counted cycles, {count} needed")
+    ends = (np.arange(first, first + count) + STATE_AT / PERIOD) * PERIOD
+    side_a = np.interp(ends, time, plates[0]) - np.interp(ends, time, plates[1])
+    side_b = np.interp(ends, time, plates[2]) - np.interp(ends, time, plates[3])
+    steps = np.diff(side_a - side_b)
+    signs = 2.0 * bits[first + 1:first + count] - 1
+    if np.all(signs == signs[0]):
+        raise BadInput("every counted bit is the same, so the feedback step can't be told from the input")
+    swap = np.where(np.arange(len(steps)) % 2 == 0, 1.0, -1.0)
+    design = np.column_stack([np.ones_like(steps), -signs, swap])
+    (charge, feedback, _), *_ = np.linalg.lstsq(design, steps, rcond=None)
+    if feedback == 0:
+        raise BadInput("no feedback step in the integrator charge")
+    return charge / feedback
 
 
 def figure(text, name):
@@ -104,15 +142,29 @@ def modulator(folder, vdd):
     print(f"density_error_pct = {abs(measured - expected) * 100:.4f}")
 
 
+def balance(folder, vdd, count):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BadInput(f"{log}: no such file")
+    expected = figure(log.read_text(errors="replace"), "density_expected")
+    time, (bit, reset, *plates) = read_signals(Path(folder) / "balance.txt", 6)
+    measured = balance_density(time, bit, reset, plates, vdd, count)
+    print(f"density_balance = {measured:.6f}")
+    print(f"balance_error_pct = {(measured - expected) * 100:.4f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "modulator":
-        sys.exit("usage: density.py modulator   (in a signoff run, with SIGNOFF_DIR and SIGNOFF_VDD set)")
+    if len(argv) != 2 or argv[1] not in ("modulator", "balance"):
+        sys.exit("usage: density.py modulator|balance   (in a signoff run, with SIGNOFF_DIR and SIGNOFF_VDD set)")
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         sys.exit("density.py: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        modulator(folder, float(vdd))
-    except BadInput as error:
+        if argv[1] == "modulator":
+            modulator(folder, float(vdd))
+        else:
+            balance(folder, float(vdd), int(os.environ.get("SIGNOFF_CYCLES", BALANCED)))
+    except (BadInput, ValueError) as error:
         sys.exit(f"density.py: {error}")
 
 

@@ -141,3 +141,56 @@ def test_modulator_without_expected_density_fails(tmp_path):
     shutil.copy(CASES / "run_log_no_expected.txt", tmp_path / "run.log")
     with pytest.raises(density.BadInput, match="density_expected"):
         density.modulator(tmp_path, VDD)
+
+
+# ------------------------------------------------------------------
+# Charge balance
+# ------------------------------------------------------------------
+
+def integrator(mu, cycles, step=0.05, offset=0.0, reset_cycles=8, sample=10e-9):
+    """A first-order loop as the C_int plates show it: each cycle adds (mu - s) steps, and an offset that
+    follows the swap state adds +-offset, split over the two sides."""
+    charge, bits, states = 0.0, [], [0.0] * reset_cycles
+    for index in range(cycles):
+        sign = 1 if charge + mu > 0 else -1
+        charge += (mu - sign) * step + offset * (1 if index % 2 == 0 else -1)
+        bits.append(1 if sign > 0 else 0)
+        states.append(charge)
+    time, bit, reset = waves(bits, reset_cycles, sample)
+    cycle = np.floor((time - 0.99e-6) / 1e-6 + 1e-9).astype(int)  # P2 ends at 0.99 us
+    level = np.array(states)[np.clip(cycle, 0, len(states) - 1)]
+    plates = [0.6 + level / 4, 0.6 - level / 4, 0.6 - level / 4, 0.6 + level / 4]
+    return time, bit, reset, plates
+
+
+@pytest.mark.parametrize("mu", [0.3, -0.2, 0.05])
+def test_balance_recovers_a_known_density(mu):
+    time, bit, reset, plates = integrator(mu, 24)
+    assert density.balance_density(time, bit, reset, plates, VDD, 24) == pytest.approx(mu, abs=1e-6)
+
+
+def test_balance_is_blind_to_a_charge_that_follows_the_swap():
+    time, bit, reset, plates = integrator(0.3, 24, offset=0.004)
+    assert density.balance_density(time, bit, reset, plates, VDD, 24) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_balance_turns_sign_with_the_bit_and_not_with_the_sides():
+    time, bit, reset, plates = integrator(0.3, 24)
+    swapped = [plates[2], plates[3], plates[0], plates[1]]
+    assert density.balance_density(time, bit, reset, swapped, VDD, 24) == pytest.approx(0.3, abs=1e-6)
+    assert density.balance_density(time, VDD - bit, reset, plates, VDD, 24) == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_balance_needs_its_cycles_and_both_bits():
+    time, bit, reset, plates = integrator(0.3, 16)
+    with pytest.raises(density.BadInput, match="counted cycles"):
+        density.balance_density(time, bit, reset, plates, VDD, 24)
+    time, bit, reset, plates = integrator(1.5, 24)
+    with pytest.raises(density.BadInput, match="every counted bit"):
+        density.balance_density(time, bit, reset, plates, VDD, 24)
+
+
+@pytest.mark.parametrize("name", ["garbled_bits.txt", "empty_bits.txt", "absent_bits.txt", "run_log_half.txt"])
+def test_bad_balance_files_fail(name):
+    with pytest.raises(density.BadInput):
+        density.read_signals(CASES / name, 6)
