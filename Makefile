@@ -51,6 +51,14 @@ crossings:
 	  --out build/crossings/leakage/fast_hot || status=1; \
 	exit $$status
 
+# integ1 OTA device margins, schematic only (the extraction renames devices)
+ota1-devices:
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim sweeps/ota1_devices.toml ota1_devices --schematic --corner $$corner \
+	    --out build/ota1_devices/$$corner || exit 1; done
+	signoff sim sweeps/ota1_devices.toml ota1_devices --schematic --corner slow_cold \
+	  --at temp=105 --out build/ota1_devices/slow_hot_low
+
 clean:
 	rm -rf build
 

@@ -73,6 +73,24 @@ COUP outp 0 1.2p
 COUN outn 0 1.2p
 
 * ------------------------------------------------------------------
+* Input range copy, outputs held at VDD/2
+* ------------------------------------------------------------------
+
+* The CMFB is bypassed while CMRST is high, so in the loop above the
+* input common mode settles wherever the tail and the loads balance.
+* This copy holds both outputs at VDD/2, as the CMFB does in
+* operation, and its differential output current gives Gm while the
+* input common mode is swept.
+XRNG ra rb rop ron rop ron cmrst k1 k1b k2 k2b ca cab cb cbb rst rstb vcm pb1 pb2 nb1 nb2 vdd 0 integ1
+VRC  rc   0   {vdd/2}
+VRDA ras  rc  DC 1m
+VRDB rbs  rc  DC -1m
+RRA  ras  ra  1k
+RRB  rbs  rb  1k
+VROP rop  0   {vdd/2}
+VRON ron  0   {vdd/2}
+
+* ------------------------------------------------------------------
 * Loop break
 * ------------------------------------------------------------------
 
@@ -99,12 +117,15 @@ set noaskquit
 op
 let out_cm_v = (v(outp)+v(outn))/2
 let out_cm_error_mv = 1000*(out_cm_v-v(vcm))
-let tail_vsd_v = v(vdd)-v(xdut.xota.tail)
-let tail_margin_v = tail_vsd_v-@n.xdut.xota.xmt.nsg13_lv_pmos[vdss]
-let gm_input_ms = 1000*@n.xdut.xota.xm1.nsg13_lv_pmos[gm]
-let tail_current_ua = 1e6*@n.xdut.xota.xmt.nsg13_lv_pmos[ids]
-let fold_v = v(xdut.fp)
-print out_cm_v out_cm_error_mv tail_vsd_v tail_margin_v gm_input_ms tail_current_ua fold_v
+let tail_v = v(xdut.xota.tail)
+let tail_vsd_v = v(vdd)-tail_v
+print out_cm_v out_cm_error_mv tail_v tail_vsd_v
+let half_vdd = v(vdd)/2
+let rlo = half_vdd-0.1
+let rhi = v(vdd)-0.05
+set rlo = "$&rlo"
+set rhi = "$&rhi"
+set rhalf = "$&half_vdd"
 let xhalf = 0.182*v(vdd)
 let xnhalf = -xhalf
 set xpos = "$&xhalf"
@@ -190,6 +211,38 @@ print x1_neg_v
 ac lin 1 1 1
 let dc_gain_x1_neg_db = db((v(outp)-v(outn))/(v(sa)-v(sb)))
 print dc_gain_x1_neg_db
+
+* ------------------------------------------------------------------
+* Input common-mode range
+* ------------------------------------------------------------------
+
+* Gm from two sweeps with the differential input at +2 mV and -2 mV
+* The range ends where Gm has fallen 10% below its value at VDD/2.
+dc vrc $rlo $rhi 2.5m
+let iplus = i(vrop)-i(vron)
+set sweep_plus = $curplot
+alter vrda dc = -1m
+alter vrdb dc = 1m
+dc vrc $rlo $rhi 2.5m
+set sweep_minus = $curplot
+let gm_cm = ((i(vrop)-i(vron))-{$sweep_plus}.iplus)/4m
+let gm_mid = -1
+meas dc gm_mid find gm_cm at=$rhalf
+let gm_fall = gm_cm/gm_mid-0.9
+let cm_top = -1
+meas dc cm_top when gm_fall=0 cross=last
+let tail_rng_v = 0
+meas dc tail_rng_v find v(xrng.xota.tail) at=$rhalf
+if gm_mid > 0
+  let gm_net_ms = 1000*gm_mid
+  let tail_vsd_at_half_v = $&op1.v(vdd)-tail_rng_v
+  print gm_net_ms tail_vsd_at_half_v
+  if cm_top > $rhalf
+    let input_cm_max_v = cm_top
+    let input_cm_headroom_mv = 1000*(cm_top-$rhalf)
+    print input_cm_max_v input_cm_headroom_mv
+  end
+end
 
 * ------------------------------------------------------------------
 * Figures

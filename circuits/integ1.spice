@@ -34,11 +34,14 @@ XCC  GATE VSS  cap_cmim w=7u l=7u                      $ 75 fF, keeps the booste
 .subckt integ1_ota SA SB OUTP OUTN CMC FP FN GP GN PB1 PB2 NB1 VDD VSS
 
 * The input wells sit on the tail, not on VDD. Without body effect
-* the pair needs 17 mV less VSG, which the tail needs at slow_cold
-* (VSD of 0.12 V with the inputs at 0.54 V).
+* the pair needs 17 mV less VSG, which the tail needs at slow_cold.
+* At L = 0.5 um and W/L 3200 the pair keeps the gate area of 800u/1u
+* and needs another 27 mV less VSG at slow_cold (gm/ID tables, 0.39 V
+* against 0.42 V at 0.023 uA/um), so the tail keeps 50 mV of margin
+* with the inputs at 0.54 V. gm/gds stays near 500.
 XMT   tail PB1  VDD  VDD  sg13_lv_pmos w=600u l=1u   ng=60   $ source unit x60, 75 uA
-XM1   FP   SA   tail tail sg13_lv_pmos w=800u l=1u   ng=80   $ W/L 800, gm/ID 27 typical, 34 cold
-XM2   FN   SB   tail tail sg13_lv_pmos w=800u l=1u   ng=80   $ as XM1
+XM1   FP   SA   tail tail sg13_lv_pmos w=1600u l=0.5u ng=160 $ W/L 3200, gm/ID 30 typical, 39 cold
+XM2   FN   SB   tail tail sg13_lv_pmos w=1600u l=0.5u ng=160 $ as XM1
 
 * folding sinks and boosted cascodes
 XMS1  FP   NB1  VSS  VSS  sg13_lv_nmos w=90u  l=2u   ng=30   $ sink unit x30, 75 uA, gm/ID 15
