@@ -59,7 +59,21 @@ ota1-devices:
 	signoff sim sweeps/ota1_devices.toml ota1_devices --schematic --corner slow_cold \
 	  --at temp=105 --out build/ota1_devices/slow_hot_low
 
+# fixed-seed block runs for the model, ten seeds at each locked corner
+MISMATCH_CORNERS = typical slow_cold fast_hot
+MISMATCH_BENCHES = capmatch ota1_offset comparator_offset
+
+mismatch:
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  for bench in $(MISMATCH_BENCHES); do \
+	    signoff sim sweeps/mismatch.toml $$bench --corner $$corner --samples 10 \
+	      --out build/mismatch/$$bench/$$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo calibration crossings clean
+.PHONY: all logic gmid test signoff check demo calibration crossings mismatch clean
