@@ -5,7 +5,7 @@
 IVERILOG = iverilog -g2012 -Wall
 CONFIG   = signoff/thefloatcdc.toml
 
-all: build/cal_sar.vvp
+all: build/cal_sar.vvp layout
 
 build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
@@ -13,6 +13,12 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 
 logic:
 	scripts/logic_bench.sh
+
+# integ1 drawn from the kit's PCells, one KLayout run a device
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.py layout/pcell.py
+	python3 layout/integ1.py
 
 gmid:
 	python3 scripts/gmid.py
@@ -76,4 +82,4 @@ mismatch:
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo calibration crossings mismatch clean
+.PHONY: all logic gmid test signoff check demo calibration crossings mismatch clean layout ota1-devices

@@ -100,12 +100,6 @@ XCB10 IB OB cap_cmim w=63.2u l=63.2u                   $ 6.0 pF unit
 XCB11 IB OB cap_cmim w=63.2u l=63.2u                   $ 6.0 pF unit
 XCB12 IB OB cap_cmim w=63.2u l=63.2u                   $ 6.0 pF unit
 
-* bottom plates (output side) over substrate, about 10 aF/um2 of 48000 um2
-XWOA OA VSS cparasitic c=0.5p
-XWOB OB VSS cparasitic c=0.5p
-XWIA IA VSS cparasitic c=50f                           $ top-plate strap to the swap switches
-XWIB IB VSS cparasitic c=50f
-
 * ------------------------------------------------------------------
 * Swap switches
 * ------------------------------------------------------------------
