@@ -37,10 +37,6 @@ check: test
 demo: all
 	scripts/demo.sh
 
-# about an hour of CPU a run, nine runs: outside CI, figures recorded in README
-calibration: all
-	signoff sim sweeps/calibration.toml calibration --out build/calibration
-
 # block benches at the four corner crossings, and leakage at fast_hot
 CROSSINGS        = slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES = comparator ota2 leakage loops ota1 startup
@@ -66,14 +62,15 @@ ota1-devices:
 	  --at temp=105 --out build/ota1_devices/slow_hot_low
 
 # fixed-seed block runs for the model, ten seeds at each locked corner
-MISMATCH_CORNERS = typical slow_cold fast_hot
-MISMATCH_BENCHES = capmatch ota1_offset comparator_offset
+MISMATCH_CORNERS  = typical slow_cold fast_hot
+MISMATCH_BENCHES  = capmatch ota1_offset comparator_offset
+SIM_JOBS         ?= 2
 
 mismatch:
 	@status=0; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  for bench in $(MISMATCH_BENCHES); do \
-	    signoff sim sweeps/mismatch.toml $$bench --corner $$corner --samples 10 \
+	    signoff sim sweeps/mismatch.toml $$bench --corner $$corner --samples 10 -j $(SIM_JOBS) \
 	      --out build/mismatch/$$bench/$$corner || status=1; \
 	  done; \
 	done; \
