@@ -79,4 +79,4 @@ mismatch:
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo calibration crossings mismatch clean layout ota1-devices
+.PHONY: all logic gmid test signoff check demo crossings mismatch clean layout ota1-devices

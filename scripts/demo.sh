@@ -6,12 +6,11 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 config=signoff/thefloatcdc.toml
-sweep=sweeps/calibration.toml
 csig=${CSIG:-3.3p}
 cstand=${CSTAND:-2.5p}
 
 # calibration
-signoff sim "$sweep" calibration --corner typical --out build/demo_calibration --at "csig=$csig" --at "cstand=$cstand" | tee build/demo_calibration.txt
+signoff sim "$config" calibration --corner typical --out build/demo_calibration --at "csig=$csig" --at "cstand=$cstand" | tee build/demo_calibration.txt
 code=$(grep -Eo "locked_code *= *[0-9.e+-]+" build/demo_calibration.txt | tail -1 | awk -F= '{printf "%d", $2 + 0.5}')
 if [ -z "$code" ]; then
     echo "demo: the calibration locked no code" >&2
