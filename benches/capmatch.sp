@@ -9,6 +9,12 @@ capmatch bench: C_fb, zoom and C_int pairs read plate by plate
 .include ../circuits/cfb.spice
 .include ../circuits/integ1.spice
 
+* With every switch open, the off drivers and switch midpoints float,
+* and at slow_cold with mismatch the operating point failed. The shunts
+* define those nodes and carry no current through the plate sources,
+* which hold their own nodes at AC ground.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------
 * Supply, reference and bias
 * ------------------------------------------------------------------
