@@ -14,11 +14,18 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 logic:
 	scripts/logic_bench.sh
 
-# integ1 drawn from the kit's PCells, one KLayout run a device
-layout: build/layout/integ1.gds
+# integ1 drawn from the kit's PCells, one KLayout run a device, then
+# extracted with the fingers of each PCell merged for simulation speed
+layout: build/layout/integ1_extracted.spice
+
+layout-gds: build/layout/integ1.gds
 
 build/layout/integ1.gds: layout/integ1.py layout/pcell.py
 	python3 layout/integ1.py
+
+build/layout/integ1_extracted.spice: build/layout/integ1.gds layout/merge_fingers.py circuits/integ1.spice
+	signoff extract layout/integ1_extract.toml integ1
+	python3 layout/merge_fingers.py build/extracted/integ1.spice $@
 
 gmid:
 	python3 scripts/gmid.py
@@ -79,4 +86,4 @@ mismatch:
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo crossings mismatch clean layout ota1-devices
+.PHONY: all logic gmid test signoff check demo crossings mismatch clean layout layout-gds ota1-devices
