@@ -19,7 +19,6 @@ PYTHON_KLAYOUT = os.environ.get("PYTHON_EXE", "python3")
 # Layers (GDS layer, datatype)
 # ------------------------------------------------------------------
 
-ACTIV   = (1, 0)
 POLY    = (5, 0)
 CONT    = (6, 0)
 M1      = (8, 0)
@@ -49,7 +48,7 @@ TRUNK      = 1.5     # Metal5 trunk pitch
 DEVICE_GAP = 1.5
 ROW_GAP    = 1.2
 
-NETS_OF_PORTS = ["SA", "SB", "OUTP", "OUTN", "FBP", "FBN", "CMRST", "K1", "K1B", "K2", "K2B", "CA", "CAB",
+PORTS = ["SA", "SB", "OUTP", "OUTN", "FBP", "FBN", "CMRST", "K1", "K1B", "K2", "K2B", "CA", "CAB",
                  "CB", "CBB", "RST", "RSTB", "VCM", "PB1", "PB2", "NB1", "NB2", "VDD", "VSS"]
 
 
@@ -101,11 +100,10 @@ def pcell(device, **params):
 class Item:
     """A placed element of a row: its cell, size and pins relative to its origin."""
 
-    def __init__(self, cell, width, height, bottom, pins):
+    def __init__(self, cell, width, height, pins):
         self.cell = cell
         self.width = width
         self.height = height
-        self.bottom = bottom
         self.pins = pins          # [(net, x, y)], pins end on Metal3 pads
 
 
@@ -162,7 +160,7 @@ def mos(name, kind, w, l, ng, drain, gate, source):
     stack(cell, x_source, y_source, 2)
 
     pins = [(gate, x_gate, y_gate), (drain, x_drain, y_drain), (source, x_source, y_source)]
-    return Item(cell, x_source + 0.4, height + 0.6, -1.0, pins)
+    return Item(cell, x_source + 0.4, height + 0.6, pins)
 
 
 # ------------------------------------------------------------------
@@ -270,7 +268,7 @@ def capacitor(name, width, height, top_net, bottom_net):
     via(cell, VIA4, x_bottom, -0.4)
     pad(cell, M4, x_bottom, -0.4)
     pins = [(top_net, x_top + 1.0, -3.35), (bottom_net, x_bottom, -0.4)]
-    return Item(cell, width + 0.6, height + 0.6, -4.0, pins)
+    return Item(cell, width + 0.6, height + 0.6, pins)
 
 
 def cap_row(layout, caps, gap=3.0):
@@ -414,8 +412,8 @@ def build():
 
     # the tail carries its schematic name, so the ota1 bench reaches it
     # even when a layout slip leaves LVS without a match
-    layout.trunks(layout.right + 4.0, NETS_OF_PORTS, {"TAIL": "xota_tail"})
-    missing = [net for net in NETS_OF_PORTS if net not in layout.tracks]
+    layout.trunks(layout.right + 4.0, PORTS, {"TAIL": "xota_tail"})
+    missing = [net for net in PORTS if net not in layout.tracks]
     if missing:
         sys.exit(f"integ1.py: ports without a wire: {missing}")
     return top
