@@ -9,6 +9,11 @@ comparator_offset bench: input offset by successive approximation
 .include ../circuits/comparator.spice
 .option method=gear reltol=1e-4
 
+* At slow_cold with mismatch the operating point of a trial failed in
+* two seeds of ten. The node shunts give the floating latch nodes a DC
+* level and carry about 1 pA each.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------
 * Supply, reference and bias
 * ------------------------------------------------------------------
