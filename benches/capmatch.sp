@@ -13,7 +13,7 @@ capmatch bench: C_fb, zoom and C_int pairs read plate by plate
 * and at slow_cold with mismatch the operating point failed. The shunts
 * define those nodes and carry no current through the plate sources,
 * which hold their own nodes at AC ground.
-.option rshunt=1e12
+.option rshunt=1e10
 
 * ------------------------------------------------------------------
 * Supply, reference and bias
