@@ -48,7 +48,7 @@ demo: all
 CROSSINGS        = slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES = comparator ota2 leakage loops ota1 startup
 
-crossings:
+crossings: layout
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
