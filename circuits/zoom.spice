@@ -10,13 +10,20 @@
 
 * a selected bit joins the common plate nodes ZAC and ZBC; an unselected
 * one is held at VSS, so it adds no charge
-.subckt zoom_select Z ZA ZB ZAC ZBC VDD VSS w=1u
+.subckt zoom_select Z ZA ZB ZAC ZBC DA DB DAC DBC VDD VSS w=1u
 XB1 Z   zsb VDD VSS gates_inv wn=0.5u wp=1u    $ buffer after the logic's bridge
 XB2 zsb zs  VDD VSS gates_inv wn=0.5u wp=1u
 XSA ZA ZAC zs zsb VDD VSS gates_tg w={w}
 XSB ZB ZBC zs zsb VDD VSS gates_tg w={w}
 XHA ZA zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ holds an unselected plate, no speed needed
 XHB ZB zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* the same select, hold and plate on the dummy side without a capacitor,
+* so that a selected bit's plate strays cancel as the common ones do
+XTA DA DAC zs zsb VDD VSS gates_tg w={w}
+XTB DB DBC zs zsb VDD VSS gates_tg w={w}
+XKA DA zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XKB DB zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends zoom_select
 
 * ------------------------------------------------------------------
@@ -27,11 +34,11 @@ XHB ZB zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * select widths follow the bit's capacitance, so every bit settles with
 * about the same time constant
-XS0 Z0 ZA0 ZB0 ZAC ZBC VDD VSS zoom_select w=1u
-XS1 Z1 ZA1 ZB1 ZAC ZBC VDD VSS zoom_select w=1.5u
-XS2 Z2 ZA2 ZB2 ZAC ZBC VDD VSS zoom_select w=2.5u
-XS3 Z3 ZA3 ZB3 ZAC ZBC VDD VSS zoom_select w=5u
-XS4 Z4 ZA4 ZB4 ZAC ZBC VDD VSS zoom_select w=10u
+XS0 Z0 ZA0 ZB0 ZAC ZBC DA0 DB0 DAC DBC VDD VSS zoom_select w=1u
+XS1 Z1 ZA1 ZB1 ZAC ZBC DA1 DB1 DAC DBC VDD VSS zoom_select w=1.5u
+XS2 Z2 ZA2 ZB2 ZAC ZBC DA2 DB2 DAC DBC VDD VSS zoom_select w=2.5u
+XS3 Z3 ZA3 ZB3 ZAC ZBC DA3 DB3 DAC DBC VDD VSS zoom_select w=5u
+XS4 Z4 ZA4 ZB4 ZAC ZBC DA4 DB4 DAC DBC VDD VSS zoom_select w=10u
 
 XRJ JZ VCM RST RSTB VDD VSS gates_tg w=1u      $ joint node to VCM during reset
 
@@ -45,15 +52,13 @@ XDB CA ZBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
 XTA ZAC SA K1 K1B VCM VDD VSS gates_tsw w=20u        $ 6.2 pF, with the select gate in series
 XTB ZBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
 
-* dummies driven opposite, with the same driver, switch and the five
-* select junctions (one 20 um stub held off) but no capacitor, cancel the
-* strays of the common nodes
+* dummies driven opposite, with the same driver, switch, select gates and
+* plates (in zoom_select) but no capacitor, cancel the strays of the common
+* nodes and of every selected bit plate
 XUA CA DAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
 XUB CB DBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
 XVA DAC SA K1 K1B VCM VDD VSS gates_tsw w=20u
 XVB DBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
-XJA DAC VSS VSS VDD VDD VSS gates_tg w=20u
-XJB DBC VSS VSS VDD VDD VSS gates_tg w=20u
 
 * bit 0: 1 unit a side, 0.2 pF
 XCA0_1  ZA0 JZ cap_cmim w=11.5u l=11.5u    $ 0.200 pF unit, 132 um2 plus perimeter
@@ -131,8 +136,8 @@ XCB4_16 ZB4 JZ cap_cmim w=11.5u l=11.5u
 * Wire loads
 * ------------------------------------------------------------------
 
-* 300 um of common plate wiring at 0.1 fF/um, repeated on the dummies,
-* and 100 um from each bit to its select gate
+* 300 um of common plate wiring at 0.1 fF/um and 100 um from each bit to
+* its select gate, both repeated on the dummies
 XWAC ZAC VSS cparasitic c=30f
 XWBC ZBC VSS cparasitic c=30f
 XWDA DAC VSS cparasitic c=30f
@@ -147,5 +152,15 @@ XWA1 ZA1 VSS cparasitic c=10f
 XWB1 ZB1 VSS cparasitic c=10f
 XWA0 ZA0 VSS cparasitic c=10f
 XWB0 ZB0 VSS cparasitic c=10f
+XWC4 DA4 VSS cparasitic c=10f
+XWD4 DB4 VSS cparasitic c=10f
+XWC3 DA3 VSS cparasitic c=10f
+XWD3 DB3 VSS cparasitic c=10f
+XWC2 DA2 VSS cparasitic c=10f
+XWD2 DB2 VSS cparasitic c=10f
+XWC1 DA1 VSS cparasitic c=10f
+XWD1 DB1 VSS cparasitic c=10f
+XWC0 DA0 VSS cparasitic c=10f
+XWD0 DB0 VSS cparasitic c=10f
 
 .ends zoom
