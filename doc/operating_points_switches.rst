@@ -17,8 +17,8 @@ and drivers are in gates.spice and are shared by the blocks.
 Every outer plate that carries a signal has a dummy node with the same driver, switches and wire but no capacitor,
 driven to the opposite rail and moved to the same summing node. The strays of the two nodes then carry opposite
 charge, so the IP's own driver and switch junctions add neither to the electrode capacitance nor to C_fb. The zoom
-pair does the same for its two common plate nodes. The select gates of the zoom bits and the bit plates themselves
-are not cancelled.
+pair does the same for its two common plate nodes and for every bit: each select gate, hold-down and bit plate has a
+copy on the dummy side, selected by the same bit, so the strays of a selected bit cancel at every code.
 
 2 Sizing
 ========
