@@ -59,10 +59,6 @@ meas tran izu  find i(VTZ) at=0.5u
 let density_expected = (csig+cstand+cpin+code*1e-6*izu)/(-4e-6*ifbu)
 print density_expected
 
-* peak OTA1 output, read across the C_int output plates, which carry X1
-* whatever the swap state
-let x1_abs = abs(v(xdut.xint1.oa)-v(xdut.xint1.ob))
-meas tran peak_x1_v max x1_abs from=8u
 linearize v(bit) v(xdut.rst) v(xdut.xint1.ia) v(xdut.xint1.oa) v(xdut.xint1.ib) v(xdut.xint1.ob)
 wrdata balance.txt v(bit) v(xdut.rst) v(xdut.xint1.ia) v(xdut.xint1.oa) v(xdut.xint1.ib) v(xdut.xint1.ob)
 .endc

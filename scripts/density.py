@@ -15,6 +15,8 @@ import numpy as np
 PERIOD = 1e-6
 SAMPLE_AT = 0.95e-6
 STATE_AT = 0.995e-6
+P1_END = 0.475e-6
+P2_END = 0.985e-6
 BOXCAR = 43
 COUNTED = 128
 BALANCED = 24
@@ -142,6 +144,14 @@ def modulator(folder, vdd):
     print(f"density_error_pct = {abs(measured - expected) * 100:.4f}")
 
 
+def settled_peak(time, plus, minus, count):
+    """Largest OTA1 output at the ends of P1 and P2, read across the C_int output plates, which carry X1 whatever
+    the swap state."""
+    cycles = np.arange(int(time[-1] / PERIOD) - count, int(time[-1] / PERIOD))
+    ends = np.concatenate([cycles * PERIOD + P1_END, cycles * PERIOD + P2_END])
+    return float(np.max(np.abs(np.interp(ends, time, plus) - np.interp(ends, time, minus))))
+
+
 def balance(folder, vdd, count):
     log = Path(folder) / "run.log"
     if not log.is_file():
@@ -150,6 +160,7 @@ def balance(folder, vdd, count):
     time, (bit, reset, *plates) = read_signals(Path(folder) / "balance.txt", 6)
     measured = balance_density(time, bit, reset, plates, vdd, count)
     print(f"density_balance = {measured:.6f}")
+    print(f"peak_x1_v = {settled_peak(time, plates[1], plates[3], count):.4f}")
     print(f"balance_error_pct = {(measured - expected) * 100:.4f}")
 
 

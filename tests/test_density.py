@@ -194,3 +194,14 @@ def test_balance_needs_its_cycles_and_both_bits():
 def test_bad_balance_files_fail(name):
     with pytest.raises(density.BadInput):
         density.read_signals(CASES / name, 6)
+
+
+def test_settled_peak_reads_phase_ends_and_not_the_edges():
+    time = np.arange(0, 32e-6, 5e-9)
+    phase = time % 1e-6
+    level = np.where(phase < 0.5e-6, 0.2, -0.3) * np.where(time > 20e-6, 1.0, 0.5)
+    level[(phase > 0.505e-6) & (phase < 0.52e-6)] = 0.9  # P2 edge transient
+    plus, minus = 0.6 + level / 2, 0.6 - level / 2
+    assert density.settled_peak(time, plus, minus, 24) == pytest.approx(0.3, abs=1e-9)
+    assert density.settled_peak(time, minus, plus, 24) == pytest.approx(0.3, abs=1e-9)
+    assert density.settled_peak(time, plus, minus, 8) == pytest.approx(0.3, abs=1e-9)
