@@ -2,9 +2,9 @@
 .. design_review.rst  faults found in the plan and where they close
 .. ------------------------------------------------------------------
 
-=====================
+=======================
 thefloatcdc plan review
-=====================
+=======================
 
 1 Findings
 ==========
@@ -29,26 +29,26 @@ specification.
      - blocker
      - Sign rules of the sensor, zoom, C_fb, integ2 and adder paths (datasheet section 2). C_fb crosses when the PCH
        state equals BIT.
-     - modulator bench, PCH starting low, rows density_typical and density at every corner; the run with PCH starting
-       high (deck parameter pch0) has not been made and is an open item
+     - modulator bench, PCH starting low, rows density_typical and density at every corner; balance bench at typical,
+       6 pF, with PCH starting low and high (deck parameter pch0): -0.0446 and -0.0447% FS
    * - R2
      - The SAR clocked on PL counts a bit whose charge never entered the released integrator, and misses one that did.
      - major
-     - Logic clocked on P2 falling, int_rst moves between cycles, exactly 36 counted bits, bit latch held low in reset,
-       X never counted.
-     - logic testbench (reset-cycle bits 0, 1, X and Z lock one code); calibration bench by make calibration, outside
-       CI (typical: locked at 223.99 us at 0, 2.5 and 5 pF of standoff)
+     - Logic clocked on P2 falling, int_rst moves between cycles, exactly the 24 counted bits whose charge entered the
+       released integrator, bit latch held low in reset, X never counted.
+     - logic testbench (reset-cycle bits 0, 1, X and Z lock one code); rows calibration_time and calibration_density
+       at every corner in CI
    * - R3
      - A 12-cycle power-up reset is shorter than the 20 us start-up the startup row allows.
      - major
-     - 24 reset cycles after RSTN, lock at 224 us, calibration deck from a supply ramp.
-     - startup bench at every corner; calibration bench from a 5 us ramp by make calibration, outside CI, run at
-       typical only
+     - 24 reset cycles after RSTN, lock at 164 us, calibration deck from a supply ramp.
+     - startup bench at every corner; calibration bench from a 5 us ramp at every corner in CI
    * - R4
      - Peak X1 of 2.6 steps with 50 pF of C_int leaves 0.13 V for each stacked device at slow_cold.
      - major
      - C_int of 72 pF a side, integ2 gain 0.5 with equal adder weights (peak X2 halved), OTA1 gain held across the swing.
-     - ota1 bench; the peak OTA1 output at slow_cold near mu 0.7 closes with the corners
+     - ota1 bench (gain at the peak swing, every corner); balance bench at slow_cold and mu near 0.7 prints the settled
+       peak OTA1 output
    * - R5
      - Input pair VSG of 0.42 to 0.48 V at ss and -40 C leaves too little for the tail.
      - major
@@ -59,7 +59,7 @@ specification.
      - major
      - Every switch open against a rail on a summing node, and the C_int reset switch, is a T-switch with its midpoint at
        VCM.
-     - density row at fast_hot; the leakage bench at fast_hot and at ff, 1.08 V, 105 C is an open item
+     - density row at fast_hot; leakage bench at fast_hot and at ff, 1.08 V, 105 C (make crossings)
    * - R7
      - With static phases the CMFB node and the summing nodes have no DC path, so the OTA benches have no operating
        point.
@@ -75,7 +75,7 @@ specification.
      - The CI CPU count was short by about a third.
      - major
      - Budget counted run by run, seconds a cycle measured on the first converter deck.
-     - CPU budget, section 1 and 2: measured at about 16 s a cycle, so the calibration rows run outside CI
+     - CPU budget: measured at about 16 s a cycle on the first converter, then recounted (R12)
    * - R10
      - PL at 492 ns left 18 ns for the comparator, the bit latch and the C_fb steering.
      - minor
@@ -86,14 +86,62 @@ specification.
        6 pF of signal and 5 pF of standoff, 40 fF a plate gives -1.6% FS.
      - major
      - Sensor and C_fb outer plates each have a dummy node with the same driver, switches and wire but no capacitor,
-       driven opposite, so their strays cancel. The zoom bits have switches scaled with their capacitance but no
-       dummies yet.
-     - density rows at code 10; forced codes 0 and 31 and zoom dummies are open items
+       driven opposite, so their strays cancel. The zoom common nodes and every zoom bit's select gate and plate have
+       the same dummies.
+     - balance bench at typical, forced codes 0, 10 and 31 (density budget, section 2); density rows at code 10
    * - S2
      - The bench's 2 pF of pin capacitance on each electrode sits at a fixed potential, as the still target does, so the
        converter reads it as standoff. At 0.6 pF of signal and 5 pF of standoff the largest zoom code leaves mu = 0.14,
        and 0.22 with bcs capacitors.
      - major
      - The expected density counts the pin capacitance with the sensor, so forced-code rows compare like with like.
-       The zoom range is fixed by the specification, so the calibration row at 5 pF of standoff stays open.
-     - calibration bench at 5 pF of standoff
+       The benches carry 1 pF a side (R11).
+     - calibration bench at 5 pF of standoff at every corner
+   * - R11
+     - Second round. With 2 pF of pin capacitance, 0.6 pF of signal and 5 pF of standoff, code 31 leaves mu = 0.22 at
+       fast_hot (bcs), above the 0.14 limit.
+     - major
+     - Every converter bench carries 1 pF a side. The fixed electrode capacitance (standoff, pin and strays) must stay
+       at or below 6.24 pF at bcs.
+     - calibration rows at fast_hot with 5 pF of standoff in CI
+   * - R12
+     - Second round. At 13 to 16 s a cycle a 240-cycle calibration run took over 30 minutes and the converter decks alone
+       came to 50 minutes on 8 cores.
+     - major
+     - 24 counted cycles a step (threshold 161, lock at 164 us, deck of 175 cycles), minutes = 40 on the
+       calibration bench, simulator settings taken only where paired runs agree, CI allowed 60 minutes.
+     - CPU budget; CI wall time and each bench's time from the CI run
+   * - R13
+     - Second round. Once integ1 is drawn, a patch to its schematic no longer reaches the simulation, so the booster
+       fault is no catch.
+     - major
+     - The booster slip is planted in the layout script and caught by LVS in the integ1 configuration. The circuit
+       fault moves to integ2, a block that stays schematic, aimed at the startup row.
+     - faults check of both configurations
+   * - R14
+     - Second round. The ota1 bench probed devices by name, and the extracted integ1 renames them, so both OTA1 rows
+       would fail.
+     - major
+     - On the extracted cell ota1.sp prints only figures taken from nets (loop gain, the tail node, the input range
+       from a DC sweep). Device figures are a schematic-only diagnostic run.
+     - ota1 bench at three corners in the integ1 configuration
+   * - R15
+     - Second round. At code 31 the landing reaches 0.112 at fast_hot, above the 0.06 to 0.10 planned below code 31.
+     - minor
+     - The landing is 0.06 to 0.10 below code 31 and up to 0.14 at code 31. The README gives the limit on standoff plus
+       pin capacitance.
+     - one calibration run at fast_hot with a 1.24 pF pin and 5 pF of standoff, outside CI
+   * - R16
+     - Second round. A mismatch seed also moves the comparator and OTA1 offsets and so the bit pattern, which alone
+       moves one sinc3 output by up to 0.08% FS.
+     - minor
+     - The transistor point of the mismatch runs is an incremental estimate, taken here from the first integrator's
+       charge each cycle (balance bench), which the bit pattern does not move.
+     - balance bench, nominal and three seeds at typical, outside CI
+   * - R17
+     - Second round. The PB1 servo and the four gain boosters are feedback loops with no stability row, and a booster
+       near the main loop's non-dominant pole rings.
+     - major
+     - Locked row loop_stability. Each booster output carries 75 fF of cap_cmim, which keeps its crossing below the
+       folding-node pole.
+     - loops bench at every corner in CI
