@@ -23,15 +23,18 @@ XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 XMCD icmp icmp 0 0 sg13_lv_nmos w=4u l=1u              $ comparator input diode
 
 * ------------------------------------------------------------------
-* Static phases through 100 ohm
+* Phases through 100 ohm, four states of 2 us
 * ------------------------------------------------------------------
 
-* the control section steps P1, P2 and PCH through the four states;
-* RST stays low, so the joint-node and C_int reset switches are open
-VP1  p1s  0 0
-VP2  p2s  0 {vdd}
+* P1 and P2 of a cycle with PCH low, then P1 and P2 with PCH high, in
+* the order of operation and with the usual gaps. RST stays low, so the
+* joint-node and C_int reset switches are open. One transient from a
+* single operating point, because at slow_cold_bcs the bias block had
+* no operating point in the PCH-high states on their own.
+VP1  p1s  0 PWL(0 {vdd} 1980n {vdd} 1981n 0 4000n 0 4001n {vdd} 5980n {vdd} 5981n 0)
+VP2  p2s  0 PWL(0 0 2000n 0 2001n {vdd} 3980n {vdd} 3981n 0 6000n 0 6001n {vdd})
 VPL  pls  0 0
-VPCH pchs 0 0
+VPCH pchs 0 PWL(0 0 3990n 0 3991n {vdd})
 VRST rsts 0 0
 RP1  p1s  p1   100
 RP2  p2s  p2   100
@@ -126,23 +129,21 @@ if (bit ne 0) and (bit ne 1)
 end
 
 * ------------------------------------------------------------------
-* Four static states, 480 ns each
+* Charge in each state
 * ------------------------------------------------------------------
 
-* tran1 and tran2: P1 high with PCH low, then high; tran3 and tran4:
-* P2 high. Each charge is the integral of one source's current, in fC,
-* positive into the node
+* Each state is integrated over 480 ns from 1.5 us after its edge. At
+* slow_cold the C_fb transfer and the C_int swap still carried tens of
+* fC 100 ns after the edge. Each charge is the integral
+* of one source's current, in fC, positive into the node. State 1 and
+* 3 are P1 and P2 with PCH low, state 2 and 4 with PCH high.
+tran 1n 8000n
 let supply = vdd
 let good = 0
 let s = 0
 while s lt 4
-  let p1level = supply*(s lt 2)
-  let p2level = supply*(s ge 2)
-  let pchlevel = supply*(s - 2*floor(s/2))
-  alter vp1 dc = $&p1level
-  alter vp2 dc = $&p2level
-  alter vpch dc = $&pchlevel
-  tran 1n 480n
+  let t0 = 1500n + 2000n*(2*(s eq 1) + (s eq 2) + 3*(s eq 3))
+  let t1 = t0 + 480n
   let qsens_a = 1
   let qsens_b = 1
   let qzoom_a = 1
@@ -151,16 +152,14 @@ while s lt 4
   let qcfb_b = 1
   let qint_a = 1
   let qint_b = 1
-  meas tran qsens_a integ i(vsas) from=0 to=480n
-  meas tran qsens_b integ i(vsbs) from=0 to=480n
-  meas tran qzoom_a integ i(vsaz) from=0 to=480n
-  meas tran qzoom_b integ i(vsbz) from=0 to=480n
-  meas tran qcfb_a integ i(vsaf) from=0 to=480n
-  meas tran qcfb_b integ i(vsbf) from=0 to=480n
-  meas tran qint_a integ i(vsai) from=0 to=480n
-  meas tran qint_b integ i(vsbi) from=0 to=480n
-  let sum_a = 1e15*(qsens_a + qzoom_a + qcfb_a + qint_a)
-  let sum_b = 1e15*(qsens_b + qzoom_b + qcfb_b + qint_b)
+  meas tran qsens_a integ i(vsas) from=$&t0 to=$&t1
+  meas tran qsens_b integ i(vsbs) from=$&t0 to=$&t1
+  meas tran qzoom_a integ i(vsaz) from=$&t0 to=$&t1
+  meas tran qzoom_b integ i(vsbz) from=$&t0 to=$&t1
+  meas tran qcfb_a integ i(vsaf) from=$&t0 to=$&t1
+  meas tran qcfb_b integ i(vsbf) from=$&t0 to=$&t1
+  meas tran qint_a integ i(vsai) from=$&t0 to=$&t1
+  meas tran qint_b integ i(vsbi) from=$&t0 to=$&t1
   let sens_a_fc = 1e15*qsens_a
   let sens_b_fc = 1e15*qsens_b
   let zoom_a_fc = 1e15*qzoom_a
@@ -169,7 +168,10 @@ while s lt 4
   let cfb_b_fc = 1e15*qcfb_b
   let int_a_fc = 1e15*qint_a
   let int_b_fc = 1e15*qint_b
-  echo "state p1=$&p1level p2=$&p2level pch=$&pchlevel"
+  let sum_a = sens_a_fc + zoom_a_fc + cfb_a_fc + int_a_fc
+  let sum_b = sens_b_fc + zoom_b_fc + cfb_b_fc + int_b_fc
+  let state = s + 1
+  echo "state $&state"
   print sens_a_fc sens_b_fc zoom_a_fc zoom_b_fc cfb_a_fc cfb_b_fc int_a_fc int_b_fc sum_a sum_b
   let worst = max(abs(qsens_a), abs(qsens_b))
   let worst = max(worst, max(abs(qzoom_a), abs(qzoom_b)))
@@ -178,6 +180,16 @@ while s lt 4
   if worst lt 0.5
     let good = good + 1
   end
+  set sa$&state = "$&sum_a"
+  set sb$&state = "$&sum_b"
+  set sens_a$&state = "$&sens_a_fc"
+  set sens_b$&state = "$&sens_b_fc"
+  set zoom_a$&state = "$&zoom_a_fc"
+  set zoom_b$&state = "$&zoom_b_fc"
+  set cfb_a$&state = "$&cfb_a_fc"
+  set cfb_b$&state = "$&cfb_b_fc"
+  set int_a$&state = "$&int_a_fc"
+  set int_b$&state = "$&int_b_fc"
   let s = s + 1
 end
 
@@ -191,20 +203,20 @@ end
 * in P1) and integ1, whose reset switch is open in both. Most of the
 * rest comes through closed switches from drivers and select gates that
 * are off, and it reaches SA and SB alike.
-let cycle_a_low = tran1.sum_a + tran3.sum_a
-let cycle_a_high = tran2.sum_a + tran4.sum_a
-let cycle_b_low = tran1.sum_b + tran3.sum_b
-let cycle_b_high = tran2.sum_b + tran4.sum_b
-let open_a_low = tran3.sens_a_fc + tran3.zoom_a_fc + tran1.cfb_a_fc + tran1.int_a_fc + tran3.int_a_fc
-let open_a_high = tran4.sens_a_fc + tran4.zoom_a_fc + tran2.cfb_a_fc + tran2.int_a_fc + tran4.int_a_fc
-let open_b_low = tran3.sens_b_fc + tran3.zoom_b_fc + tran1.cfb_b_fc + tran1.int_b_fc + tran3.int_b_fc
-let open_b_high = tran4.sens_b_fc + tran4.zoom_b_fc + tran2.cfb_b_fc + tran2.int_b_fc + tran4.int_b_fc
+let cycle_a_low = $sa1 + $sa3
+let cycle_a_high = $sa2 + $sa4
+let cycle_b_low = $sb1 + $sb3
+let cycle_b_high = $sb2 + $sb4
+let open_a_low = $sens_a3 + $zoom_a3 + $cfb_a1 + $int_a1 + $int_a3
+let open_a_high = $sens_a4 + $zoom_a4 + $cfb_a2 + $int_a2 + $int_a4
+let open_b_low = $sens_b3 + $zoom_b3 + $cfb_b1 + $int_b1 + $int_b3
+let open_b_high = $sens_b4 + $zoom_b4 + $cfb_b2 + $int_b2 + $int_b4
 print cycle_a_low cycle_a_high cycle_b_low cycle_b_high
 print open_a_low open_a_high open_b_low open_b_high
-let tsw_a_low = open_a_low - tran1.int_a_fc - tran3.int_a_fc
-let tsw_a_high = open_a_high - tran2.int_a_fc - tran4.int_a_fc
-let tsw_b_low = open_b_low - tran1.int_b_fc - tran3.int_b_fc
-let tsw_b_high = open_b_high - tran2.int_b_fc - tran4.int_b_fc
+let tsw_a_low = open_a_low - $int_a1 - $int_a3
+let tsw_a_high = open_a_high - $int_a2 - $int_a4
+let tsw_b_low = open_b_low - $int_b1 - $int_b3
+let tsw_b_high = open_b_high - $int_b2 - $int_b4
 
 * the differential part that changes sign with PCH is integrated like
 * sensor charge after the swap; the rest is chopped away
