@@ -81,6 +81,8 @@ mismatch:
 	      --out build/mismatch/$$bench/$$corner || status=1; \
 	  done; \
 	done; \
+	signoff sim sweeps/mismatch.toml mimdraw --corner typical --samples 40 -j $(SIM_JOBS) \
+	  --out build/mismatch/mimdraw/typical || status=1; \
 	exit $$status
 
 clean:
