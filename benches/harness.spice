@@ -18,10 +18,27 @@ RREF vdd iref 10Meg            $ shunt of the reference source
 * Phases, 100 ohm sources with 1 ns edges
 * ------------------------------------------------------------------
 
-VP1  p1s  0 PULSE(0 {vdd} 10n 1n 1n 469n 1u)
-VPL  pls  0 PULSE(0 {vdd} 482n 1n 1n 99n 1u)
-VP2  p2s  0 PULSE(0 {vdd} 505n 1n 1n 484n 1u)
-VPCH pchs 0 PULSE({vdd*pch0} {vdd*(1-pch0)} 999.5n 1n 1n 999n 2u)
+* Each edge is the 1 ns ramp of a pulse source, written as a PWL with
+* vertices through the edge and 2.5 ns after it. The vertices are
+* breakpoints and keep the step short while the gate drivers switch.
+* With longer steps there the converter runs stopped with "Timestep too
+* small" at the P2 and PL edges.
+VP1  p1s  0 PWL(0 {0}
++ 10n {0} 10.1n {vdd*0.1} 10.2n {vdd*0.2} 10.35n {vdd*0.35} 10.5n {vdd*0.5} 10.75n {vdd*0.75} 11n {vdd} 11.5n {vdd} 12.5n {vdd}
++ 480n {vdd} 480.1n {vdd*0.9} 480.2n {vdd*0.8} 480.35n {vdd*0.65} 480.5n {vdd*0.5} 480.75n {vdd*0.25} 481n {0} 481.5n {0} 482.5n {0}
++ 1010n {0}) r=10n
+VPL  pls  0 PWL(0 {0}
++ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.75n {vdd*0.75} 483n {vdd} 483.5n {vdd} 484.5n {vdd}
++ 582n {vdd} 582.1n {vdd*0.9} 582.2n {vdd*0.8} 582.35n {vdd*0.65} 582.5n {vdd*0.5} 582.75n {vdd*0.25} 583n {0} 583.5n {0} 584.5n {0}
++ 1482n {0}) r=482n
+VP2  p2s  0 PWL(0 {0}
++ 505n {0} 505.1n {vdd*0.1} 505.2n {vdd*0.2} 505.35n {vdd*0.35} 505.5n {vdd*0.5} 505.75n {vdd*0.75} 506n {vdd} 506.5n {vdd} 507.5n {vdd}
++ 990n {vdd} 990.1n {vdd*0.9} 990.2n {vdd*0.8} 990.35n {vdd*0.65} 990.5n {vdd*0.5} 990.75n {vdd*0.25} 991n {0} 991.5n {0} 992.5n {0}
++ 1505n {0}) r=505n
+VPCH pchs 0 PWL(0 {vdd*pch0}
++ 999.5n {vdd*pch0} 999.6n {vdd*pch0+(vdd*(1-pch0)-vdd*pch0)*0.1} 999.7n {vdd*pch0+(vdd*(1-pch0)-vdd*pch0)*0.2} 999.85n {vdd*pch0+(vdd*(1-pch0)-vdd*pch0)*0.35} 1000n {vdd*pch0+(vdd*(1-pch0)-vdd*pch0)*0.5} 1000.25n {vdd*pch0+(vdd*(1-pch0)-vdd*pch0)*0.75} 1000.5n {vdd*(1-pch0)} 1001n {vdd*(1-pch0)} 1002n {vdd*(1-pch0)}
++ 1999.5n {vdd*(1-pch0)} 1999.6n {vdd*(1-pch0)+(vdd*pch0-vdd*(1-pch0))*0.1} 1999.7n {vdd*(1-pch0)+(vdd*pch0-vdd*(1-pch0))*0.2} 1999.85n {vdd*(1-pch0)+(vdd*pch0-vdd*(1-pch0))*0.35} 2000n {vdd*(1-pch0)+(vdd*pch0-vdd*(1-pch0))*0.5} 2000.25n {vdd*(1-pch0)+(vdd*pch0-vdd*(1-pch0))*0.75} 2000.5n {vdd*pch0} 2001n {vdd*pch0} 2002n {vdd*pch0}
++ 2999.5n {vdd*pch0}) r=999.5n
 RP1  p1s  p1  100
 RPL  pls  pl  100
 RP2  p2s  p2  100
