@@ -106,7 +106,6 @@ RCMR cmrs cmrst 100
 * the drivers that are off leave their inner stack nodes floating
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
 
-.csparam vdd=vdd
 .csparam code=code
 .csparam bit=bit
 
@@ -133,12 +132,11 @@ end
 * ------------------------------------------------------------------
 
 * Each state is integrated over 480 ns from 1.5 us after its edge. At
-* slow_cold the C_fb transfer and the C_int swap still carried tens of
-* fC 100 ns after the edge. Each charge is the integral
-* of one source's current, in fC, positive into the node. State 1 and
-* 3 are P1 and P2 with PCH low, state 2 and 4 with PCH high.
+* slow_cold_bcs the C_fb transfer and the C_int swap still carried 30
+* and 540 fC 100 ns after the edge. Each charge is the integral of one
+* source's current, in fC, positive into the node. States 1 and 3 are
+* P1 and P2 with PCH low, states 2 and 4 with PCH high.
 tran 1n 8000n
-let supply = vdd
 let good = 0
 let s = 0
 while s lt 4
