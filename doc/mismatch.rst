@@ -18,8 +18,8 @@ the pair and offset benches at every corner as
     signoff sim sweeps/mismatch.toml BENCH --corner CORNER --samples 10 -j 2
 
 with the seeds 1 to 10 that signoff gives the samples, and the mimdraw check of section 2 once. All figures below
-come from schematics. integ1 is drawn, but the capmatch bench reads the C_int plates by their schematic net names, so
-this configuration keeps the schematic of every block.
+come from schematics. integ1 is drawn, and this configuration keeps its schematic, whose 24 C_int units are the same
+cap_cmim instances (12 a side, 63.2 um square) that its extraction holds.
 
 The benches are listed in the table below.
 
@@ -179,12 +179,12 @@ so the spread is mismatch alone. The OTA1 bench also prints the balance transcon
 ======================
 
 The comparator bench first took ICMP from the bias block. At slow_cold with mismatch, the bias block's operating
-point failed in 2 of 10 seeds (its rppd resistors went to NaN), and every trial needs an operating point, so ICMP now
+point failed in 2 of 10 seeds (gmin and source stepping both failed, with its rppd resistors past their model's
+voltage limit), and every trial needs an operating point, so ICMP now
 comes from a 20 uA bench source with a 10 Mohm shunt and VCM from a VDD/2 source through 10 kohm. The bias block
 sources 20.0 to 20.5 uA into ICMP at the three corners (Adder and comparator: operating points, section 2). With the
 bias block (the deck of commit dbfd461), typical gave a sigma of 2.69 mV over seeds 1 to 10.
 
 The OTA1 offset is taken with CMRST high and the outputs held, so the CMFB's own mismatch is not in it. In operation
 the capacitor swap moves the OTA1 offset to half the clock. The comparator offset is suppressed by the loop behind two
-integrators and is not part of any row. The capmatch bench needs the schematic of integ1, because the extracted cell
-does not keep the plate nets by name.
+integrators and is not part of any row.
