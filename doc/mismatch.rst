@@ -178,12 +178,12 @@ so the spread is mismatch alone. The OTA1 bench also prints the balance transcon
 4 Limits of these runs
 ======================
 
-The comparator bench first took ICMP from the bias block. At slow_cold with mismatch, the bias block's operating
-point failed in 2 of 10 seeds (gmin and source stepping both failed, with its rppd resistors past their model's
-voltage limit), and every trial needs an operating point, so ICMP now
-comes from a 20 uA bench source with a 10 Mohm shunt and VCM from a VDD/2 source through 10 kohm. The bias block
-sources 20.0 to 20.5 uA into ICMP at the three corners (Adder and comparator: operating points, section 2). With the
-bias block (the deck of commit dbfd461), typical gave a sigma of 2.69 mV over seeds 1 to 10.
+The comparator bench first took ICMP from the bias block. At slow_cold with mismatch, the bias block's operating point
+failed in 2 of 10 seeds (gmin and source stepping both failed, with its rppd resistors past their model's voltage
+limit), and every trial needs an operating point, so ICMP now comes from a 20 uA bench source with a 10 Mohm shunt and
+VCM from a VDD/2 source through 10 kohm. The bias block sources 20.0 to 20.5 uA into ICMP at the three corners (Adder
+and comparator: operating points, section 2). With the bias block (the deck of commit dbfd461), typical gave a sigma of
+2.69 mV over seeds 1 to 10.
 
 The OTA1 offset is taken with CMRST high and the outputs held, so the CMFB's own mismatch is not in it. In operation
 the capacitor swap moves the OTA1 offset to half the clock. The comparator offset is suppressed by the loop behind two
