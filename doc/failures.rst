@@ -53,6 +53,13 @@ the entry says otherwise.
    the same plate to VSS. It was found by reading the netlist before the first run and removed with the rebuilt zoom
    pair (1.4).
 
+1.7 Zoom bit strays read as zoom capacitance
+   Forced-code runs of the balance bench at typical read low by 0.088, 0.433 and 1.146% FS at codes 0, 10 and 31, so
+   code 31 would have missed the specification's 1%. A selected bit's plate carries its select gate's junctions, its
+   hold-down and about 10 fF of wire, and it swings with the capacitor. Only the strays of the common plate nodes had
+   dummies. Every bit now has the same select gate, hold-down and plate wire on the dummy side, selected by the same
+   bit, and the errors at codes 10 and 31 are -0.045 and -0.107% FS (density budget, section 2).
+
 2 Integrators and bias
 ======================
 
@@ -81,6 +88,13 @@ the entry says otherwise.
    The input pair needs 0.42 V of VSG at ss and -40 C even at W/L 800 with its wells on the tail, where the plan assumed
    0.38 V. The tail keeps 27 mV above saturation against a 50 mV budget. With the inputs 40 mV above VDD/2 the tail
    current drops 3.4% and the gain stays at 75.3 dB, so no row is missed.
+
+2.7 Booster margin with the wider input pair
+   The first loops bench gave 63 and 58 degrees for the integ1 and integ2 boosters at typical and 56 degrees for integ2
+   at slow_cold. With the integ1 input pair doubled for tail headroom, the integ1 booster fell to 54 degrees at
+   slow_cold, because the pair's drains load the folding node and its pole came close to the booster crossing. Each
+   booster output now carries 7 um by 7 um of cap_cmim (75 fF), which moves the crossings from 36 to 53 MHz down to 13
+   to 25 MHz and gives 71 to 81 degrees at every corner.
 
 3 Comparator and adder
 ======================
@@ -120,3 +134,29 @@ the entry says otherwise.
    miss as "error: ...", a word that marks a run as broken, so the bench gave no figure instead of failures = 1. The
    testbench now prints misses as "miss: ...". With the patch applied it prints failures = 1 and exits 0, and without
    it failures = 0.
+
+5 Benches
+=========
+
+5.1 Peak OTA1 output read at the phase edge
+   The first peak-swing print of the balance bench took the largest OTA1 output over the run, 0.76 V at typical, which
+   lasts a few nanoseconds at the start of P2 while the C_fb charge is taken up. The bench now reads the output at the
+   ends of P1 and P2, where the gain matters (0.327 V at typical, 6 pF).
+
+5.2 Leakage bench without an operating point at slow_cold_bcs
+   Each state of the leakage bench had its own operating point, and the bias block's failed in the states with PCH
+   high; a 1 Tohm shunt on every node did not help. The bench now runs one transient through the four states in their
+   order of operation and integrates each from 1.5 us after its edge. At 100 ns, 30 fC of C_fb transfer and 540 fC of
+   C_int swap current were still in the window.
+
+5.3 Capacitor mismatch bench without an operating point at slow_cold
+   With every switch open many nodes float, and 5 of 10 slow_cold seeds failed. A 1 Tohm shunt left one failure,
+   10 Gohm none, with the typical figures unchanged.
+
+5.4 Comparator offset bench at slow_cold
+   Each trial needs its own operating point, and the bias block's failed in 2 of 10 slow_cold seeds (gmin and source
+   stepping both failed, with the rppd resistors past their voltage limit). ICMP and VCM now come from bench sources.
+
+5.5 First OTA1 offset bench
+   In unity feedback with CMRST high the output common mode sat 36 to 305 mV off under mismatch and 2 of 3 seeds
+   stopped. The bench now holds the outputs at VDD/2 and sweeps the input to where the two output currents balance.
