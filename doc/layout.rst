@@ -89,7 +89,8 @@ past the kit's recommended total of 174,800 um² a chip (MIM.gR). With the narro
 3 Checks
 ========
 
-The results below come from ``signoff run signoff/integ1.toml`` on the tree of commit 5e42953.
+The results below come from ``signoff run signoff/integ1.toml`` on the trees of commits 5e42953 and 2a00bfc, which
+gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,7 @@ The ota1 testbench prints only figures taken from nets, because the flat extract
 is broken at FBP and FBN with CMRST high. The input range comes from a copy of integ1 whose outputs are held at VDD/2,
 as the CMFB holds them in operation: Gm is read from the output currents while the input common mode is swept, and the
 range ends where Gm falls 10% below its value at VDD/2. The figures below come from ``signoff run
-signoff/integ1.toml`` on the tree of commit 5e42953, extracted layout.
+signoff/integ1.toml`` on the tree of commit 5e42953, extracted layout, and were the same on commit 2a00bfc.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +200,15 @@ signoff/integ1.toml`` on the tree of commit 5e42953, extracted layout.
 With CMRST high the output common mode settles 39 mV (typical), 28 mV (slow_cold) and 60 mV (fast_hot) above VCM
 in the loop, because the half-OTA replica in the bias block still copies the former 800 um by 1 um input pair and so
 no longer balances the tail against the loads. The CMFB removes this offset in operation.
+
+At ss, 1.08 V and 105 C (``signoff sim signoff/integ1.toml ota1 --corner slow_cold --at temp=105``, tree of commit
+5e42953, extracted) the DC gain is 72.89 dB, the gain at the peak X1 swing 66.72 dB, the phase margin 94.2 degrees
+and the input range 196 mV above VDD/2.
+
+The modulator testbench at typical (``signoff sim signoff/thefloatcdc.toml modulator --corner typical --at
+csig=6p``, tree of commit 371bd61, extracted integ1) gave a density error of 0.110% FS and 0.401 mW in 27.6 minutes
+of one core. With the simulation settings before commit 79c9e44 the same run stopped with "Timestep too small" at
+34.58 us, with or without the model's pre-layout overlap.
 
 5 Input pair sizing
 ===================
