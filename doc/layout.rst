@@ -16,8 +16,8 @@ picture below is made by ``python3 layout/plot.py`` from that GDS.
 1 Floorplan
 ===========
 
-The cell is 522.2 um wide and 601.9 um high (314,312 um²). The C_int array fills the lower two thirds and the
-transistors sit above it in five rows. The rows from the bottom up are listed below.
+The cell is 522.2 um wide and 601.9 um high (314,312 um²). The C_int array fills the lower three fifths and the
+transistors sit above it in six rows. The rows from the bottom up are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ transistors sit above it in five rows. The rows from the bottom up are listed be
      - input pair quad with its dummies
      - NWell on the tail
 
-Every device is one PCell (``nmos``, ``pmos``, ``cmim``, ``ntap1``, ``ptap1``) drawn by KLayout's Python module, one
-device a run, and then placed by gdstk. The script adds a gate strap in GatPoly with contacts at every finger, a
+Every device, or every unit of a split device, is one PCell (``nmos``, ``pmos``, ``cmim``, ``ntap1``, ``ptap1``) drawn
+by KLayout's Python module, one PCell a run, and then placed by gdstk. The script adds a gate strap in GatPoly with contacts at every finger, a
 Metal2 drain bar across the middle of the fingers and a Metal2 source bar below them. Each gate, drain and source
 ends in a via stack to the right of its device. A Metal4 drop joins the stack to a Metal3 track in the channel above
 the row, and every net has one vertical Metal5 trunk at the right edge that joins its tracks. The ports are labelled
