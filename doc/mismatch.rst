@@ -188,3 +188,43 @@ and comparator: operating points, section 2). With the bias block (the deck of c
 The OTA1 offset is taken with CMRST high and the outputs held, so the CMFB's own mismatch is not in it. In operation
 the capacitor swap moves the OTA1 offset to half the clock. The comparator offset is suppressed by the loop behind two
 integrators and is not part of any row.
+
+5 Whole-converter runs
+======================
+
+Three seeded runs of the whole converter at typical check that mismatch leaves the density where the nominal run has
+it. They use the balance bench (density budget, section 1), whose effective density comes from the first integrator's
+charge each cycle, so the bit pattern, which a seed also moves through the comparator and OTA1 offsets, does not enter
+it. The runs were
+
+    signoff sim sweeps/density.toml balance --corner typical --at csig=3.3p --at code=10 --samples 3 -j 2
+
+and the same without samples, on the tree of commit be728cb, with schematics of every block. The expected density is
+printed from replica units, which draw mismatch of their own, so the shift is read on the effective density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Run
+     - Effective density
+     - Error against expected (% FS)
+     - Shift from nominal (% FS)
+   * - nominal
+     - 0.428585
+     - -0.060
+     -
+   * - seed 1
+     - 0.428395
+     - -0.084
+     - -0.019
+   * - seed 2
+     - 0.428301
+     - -0.086
+     - -0.028
+   * - seed 3
+     - 0.428696
+     - -0.065
+     - +0.011
+
+The largest shift is 0.028% FS, in line with the capacitor pair sigmas of section 3.
