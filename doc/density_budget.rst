@@ -61,7 +61,8 @@ plate wire, on the dummy side, selected by the same bit).
      - -1.146
      - -0.107
 
-The runs before the change were made on the tree of commit 1f44e03, those after on the tree of commit 19907e3. The
+The runs before the change were made on the tree of commit 1f44e03, those after on the working tree that became
+commit 19907e3. The
 integ1 input pair changed between the two (commit e7a43c3), so each column is read against its own code 0 to 10 to 31
 trend. Before the change the error fell by 0.034% FS a code step, about 3.4 fF a side for each 0.2 pF unit, which
 would have missed the specification's 1% at code 31.
@@ -69,7 +70,8 @@ would have missed the specification's 1% at code 31.
 3 Contributors
 ==============
 
-The table below gives each contributor that the paired runs separate, after the zoom change, at code 10.
+The table below gives each contributor that the paired runs separate, after the zoom change, at code 10. The PCH
+runs were made on the tree of commit 19907e3, the corner runs on that of commit c1c67de.
 
 .. list-table::
    :header-rows: 1

@@ -199,7 +199,8 @@ it. The runs were
 
     signoff sim sweeps/density.toml balance --corner typical --at csig=3.3p --at code=10 --samples 3 -j 2
 
-and the same without samples, on the tree of commit be728cb, with schematics of every block. The expected density is
+and the same without samples, the seeds on the tree of commit 79c9e44 and the nominal run on that of commit 795db9a,
+which hold the same circuits and decks, with schematics of every block. The expected density is
 printed from replica units, which draw mismatch of their own, so the shift is read on the effective density.
 
 .. list-table::
