@@ -207,7 +207,8 @@ and the input range 196 mV above VDD/2.
 
 The modulator testbench at typical (``signoff sim signoff/thefloatcdc.toml modulator --corner typical --at
 csig=6p``, tree of commit 371bd61, extracted integ1) gave a density error of 0.110% FS and 0.401 mW in 27.6 minutes
-of one core. With the simulation settings before commit 79c9e44 the same run stopped with "Timestep too small" at
+of one core. On the tree of commit c31b167 the same run gave 0.062% FS and 0.351 mW at slow_cold and 0.115% FS and
+0.459 mW at fast_hot, each in about 27.5 minutes. With the simulation settings before commit 79c9e44 the same run stopped with "Timestep too small" at
 34.58 us, with or without the model's pre-layout overlap.
 
 5 Input pair sizing
