@@ -6,42 +6,181 @@
 thefloatcdc CPU budget
 ======================
 
-1 Measured cost
-===============
+1 Simulator settings
+====================
 
-The plan counted 1.5 s of CPU a modulator cycle for about 300 PSP devices. The converter as built has about 500 PSP
-devices, and ngspice holds trtol at 1 while the logic is co-simulated. Each phase edge costs 50 to 100 timepoints.
-
-The figures below come from two fresh-clone CI runs, of commits 4288931 and 015f3cf, with eight converter runs
-sharing eight cores, so each run had about one core (ps showed CPU time equal to wall time within 0.3%). The first
-run was stopped after its modulator runs.
+The modulator and calibration decks simulate the whole converter on transistors with the calibration logic
+co-simulated through d_cosim. About 85% of the CPU goes into device evaluation, so the cost of a cycle follows the
+number of Newton iterations, and most timepoints are spent on the phase edges. The settings below apply to every deck
+through the [spice] section of signoff/thefloatcdc.toml and the bench harness.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 24 30
+   :widths: 22 30 48
+
+   * - Setting
+     - Value
+     - Reason
+   * - integration
+     - gear, reltol 3e-4
+     - reltol 1e-3 stopped a slow_cold run on a PL edge
+   * - trtol
+     - 7, by ``set xtrtol=7``
+     - ngspice lowers it to 1 whenever an XSPICE device is present
+   * - chgtol
+     - 1e-13 C
+     - ten times the default, so the small charges of the logic gates no longer set the step on an edge
+   * - largest step
+     - 5 ns
+     - 10 ns and 20 ns stopped at the first P2 edge after the supply ramp
+   * - phase edges
+     - PWL, vertices 0, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 and 2.5 ns from the start of each edge
+     - the vertices are breakpoints and keep the step short while the gate drivers switch (section 2)
+
+The PWL sources trace the 1 ns pulse edges of the bench exactly. A deck holding both forms of the four phase sources
+found them within 2 pV of each other over two PCH periods, so the bench is electrically unchanged.
+
+2 Convergence
+=============
+
+Each loosening of the step control tried with plain pulse edges stopped some converter run with "Timestep too small",
+always on a phase edge or just after one. The stops met are listed below. All were reproduced by rerunning the
+generated deck with ngspice alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Settings and deck
+     - Stopped at
+     - Where
+   * - trtol 7, largest step 20 ns or 10 ns, modulator, slow_cold
+     - 2.505 us
+     - first P2 rise after the supply ramp
+   * - trtol 3, chgtol 1e-13, largest step 10 ns, modulator, slow_cold
+     - 2.505 us
+     - the same edge
+   * - trtol 7, reltol 1e-3, modulator, slow_cold
+     - 7.583 us
+     - PL falling
+   * - trtol 7, chgtol 1e-12, modulator, slow_cold
+     - 13.583 us
+     - PL falling
+   * - trtol 1, chgtol 1e-12, modulator, typical, 3.3 pF
+     - 2.505 us
+     - P2 rise
+   * - trtol 7, chgtol 1e-13, modulator, typical, 3.3 pF
+     - 1.006 us
+     - 6 ns after a PCH edge, supply at 0.6 V
+   * - trtol 3, chgtol 1e-13, calibration, fast_hot, 5 pF
+     - 34.482 us
+     - PL rising, first inverter of the PL buffer switching
+
+In the fast_hot case the step had doubled to 0.19 ns inside the edge. The next step of 0.38 ns failed, and ngspice then
+cut the step to 6e-21 s without converging. The stop is not caused by a node without capacitance. The 2.505 us stop
+stayed in place with 1 fF on each of the 383 circuit nodes (``cshunt``), with 100 pF on VDD, with gmin 1e-10, rshunt
+1e10, itl4 100, abstol 1e-10 and vntol 1e-5, and with trapezoidal integration. It also stayed with every XSPICE device
+replaced by sources holding code 10, where ngspice named VDD as the node that failed to converge. Moving the P2 edge by
+0.3 ns, or the supply resistance from 0.2 ohm to 0.21 ohm, let the same run through. Which edge stops a run depends on
+the step history, and what the stops have in common is a long step inside an edge.
+
+The PWL vertices bound that step. With them, the typical 3.3 pF deck ran past 1.006 us, and the fast_hot calibration
+deck at 5 pF that had stopped at 34.482 us ran to 50 us with trtol 7 and chgtol 1e-13 and then through a whole run
+(section 3).
+
+3 Measured cost
+===============
+
+The figures below are CPU time of single ngspice runs on one core each. The machine ran eight to nine simulations on
+its eight cores throughout, and the CPU time of one Newton iteration grew from 4.1 ms to about 6 ms with that load, so
+each figure gives the load it was measured under. The full-deck pair at slow_cold was started at the same moment on the
+same tree, and both runs read identical netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 16 18
 
    * - Run
-     - Cycles
-     - CPU time
+     - Corner
+     - Settings
      - CPU a cycle
-   * - modulator, seven runs, all corners
-     - 136
-     - 31 to 40 min each
-     - about 14 to 17 s
-   * - spec check, whole (015f3cf)
-     - 7 x 136
-     - 2371 s of wall time
-     - not separable
+     - Iterations a cycle
+   * - modulator, 0.6 pF, 136 cycles
+     - slow_cold
+     - before
+     - over 16.6 s
+     - not counted
+   * - modulator, 0.6 pF, 136 cycles
+     - slow_cold
+     - after
+     - 12.9 s
+     - not counted
+   * - calibration, 5 pF, 175 cycles
+     - fast_hot
+     - after
+     - 12.0 s
+     - not counted
+   * - modulator, 3.3 pF, first 11 cycles
+     - typical
+     - after
+     - 13.9 s
+     - 1,970
+   * - calibration, 5 pF, first 50 cycles
+     - fast_hot
+     - after
+     - 12.5 s
+     - 1,970
+   * - modulator, 0.6 pF, first 16 cycles
+     - slow_cold
+     - before
+     - 20.3 s
+     - 4,380
+   * - modulator, 0.6 pF, first 16 cycles
+     - slow_cold
+     - trtol 7, chgtol 1e-13, pulse edges
+     - 11.4 s
+     - 1,660
 
-The slowest run was the modulator at slow_cold with 0.6 pF, the last to finish in both runs. That is about ten times
-the plan's 1.5 s a cycle.
+Before means trtol held at 1 and chgtol at its default, and after means the settings of section 1. The three full runs
+were made on the tree of commit 79c9e44, with integ1 from its extraction. The short runs are ngspice reruns of decks
+that signoff generated, stopped early: the typical and fast_hot ones on the trees of commits 870bea5 and 311c9f2, the
+last two on the tree of commit ddf79ef, before integ1 was simulated from its extraction. The short runs include the
+supply ramp and the reset cycles, which cost more than a converting cycle.
 
-2 Recount
-=========
+The full runs were made by::
 
-At about 16 s a cycle, the seven modulator runs of the density and power rows take 7 x 136 x 16 s, about 4.2 CPU
-hours, and finish in about 40 minutes on eight cores. The nine calibration runs of 240 cycles would add 9 x 240 x 16 s,
-about 9.6 CPU hours, or more than an hour of wall time after the modulator runs, beyond CI's two hours once slow_cold
-is counted. The calibration rows therefore run by `make calibration` outside CI and stay on the pending list. The block
-benches (ota1, ota2, comparator, startup) and the logic bench take a few minutes together, and the planted faults rerun
-only those short rows.
+   signoff sim signoff/thefloatcdc.toml modulator --corner slow_cold --at csig=0.6p --out /tmp/speed/v_mod_sc_new
+   signoff sim signoff/thefloatcdc.toml calibration --corner fast_hot --at cstand=5p --out /tmp/speed/r_cal_fh_5p
+
+and the strict run of the pair by the same command on a copy of the configuration without the chgtol and xtrtol
+settings. That run was stopped by the bench's 40-minute limit after 37.6 minutes of CPU, before its end, so its figure
+is a lower bound. CPU a cycle of the full runs is wall time times the share of a core that ps showed (0.93), over the
+cycles. At the 4.1 ms an iteration measured on the earlier tree with the machine less loaded, a cycle with the
+settings of section 1 would take about 8 s, so the budget of 6 s a cycle at slow_cold is not met.
+
+4 Accuracy of the settings
+==========================
+
+A setting is taken only where the same deck at the strict settings and at the new ones gives decimated densities
+within 0.05% FS at slow_cold and at fast_hot, and, for the calibration deck, the same locked code and the same counted
+totals of every SAR step. The strict run of the slow_cold pair of section 3 was stopped by the 40-minute limit before
+it wrote its bits, so that pair gave no comparison. A fast_hot pair (modulator, 6 pF, code 10) was
+started on identical netlists at 06:44 UTC, each run by ngspice alone so that no time-out applies, and had not ended
+when this note was written.
+
+The calibration deck saves its bits, and scripts/sar_totals.py, the bench's post script, prints each step's total with
+the logic's own weighting (24 counted bits weighted 24 down to 1, kept at 161 or more) and fails when the code that the
+totals give differs from the code pins. The fast_hot run at 5 pF of section 3 gave totals of 212, 188, 176, 170 and 166,
+code 31, the code on the pins. No strict calibration run was made, so the locked code and the totals are not yet
+compared between the two settings.
+
+5 CI budget
+===========
+
+The converter decks take seven modulator runs of 136 cycles and nine calibration runs of 175 cycles, 2,527 cycles in
+all. At the 12 to 13 s a cycle measured with eight simulations sharing the eight cores, which is also how CI runs them,
+they come to about 8.8 CPU hours, or about 66 minutes on eight cores before the block benches, the model bench and the
+faults. On an unloaded core (about 8 s a cycle) they would take about 42 minutes. CI therefore does not yet fit in the
+60 minutes allowed for it, and the converter decks need about half their present cost a cycle to leave room for the
+rest. Under the same load a slow_cold calibration run (175 cycles at about 13 s) takes about 40 minutes of wall time,
+which is the calibration bench's limit.
