@@ -120,6 +120,11 @@ same tree, and both runs read identical netlists.
      - after
      - 12.0 s
      - not counted
+   * - modulator, 6 pF, 136 cycles
+     - fast_hot
+     - after
+     - 12.4 s
+     - not counted
    * - modulator, 3.3 pF, first 11 cycles
      - typical
      - after
@@ -165,8 +170,9 @@ A setting is taken only where the same deck at the strict settings and at the ne
 within 0.05% FS at slow_cold and at fast_hot, and, for the calibration deck, the same locked code and the same counted
 totals of every SAR step. The strict run of the slow_cold pair of section 3 was stopped by the 40-minute limit before
 it wrote its bits, so that pair gave no comparison. A fast_hot pair (modulator, 6 pF, code 10) was
-started on identical netlists at 06:44 UTC, each run by ngspice alone so that no time-out applies, and had not ended
-when this note was written.
+started on identical netlists at 06:44 UTC on the tree of commit 1159bca, each run by ngspice alone so that no
+time-out applies. The new run gave a density of 0.796798 against 0.797943 expected (0.1145% FS) after 1,686 s of CPU
+with about five simulations on the machine. The strict run had not ended when this note was written.
 
 The calibration deck saves its bits, and scripts/sar_totals.py, the bench's post script, prints each step's total with
 the logic's own weighting (24 counted bits weighted 24 down to 1, kept at 161 or more) and fails when the code that the
