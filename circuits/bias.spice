@@ -34,7 +34,7 @@ XM4  dref dref VSS  VSS sg13_lv_nmos w=4u  l=2u        $ as in integ1
 * into VCM, so the servo's own offset moves only the copy's output.
 .subckt bias_replica RO PB1 PB2 NB1 NB2 VCM VDD VSS
 XRT   rt   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, half-tail copy
-XRI   rf   VCM  rt  rt  sg13_lv_pmos w=100u l=1u   ng=10   $ input copy, well on its source as in the OTA
+XRI   rf   VCM  rt  rt  sg13_lv_pmos w=200u l=0.5u ng=20   $ input copy at the OTA pair density, well on its source
 XRS   rf   NB1  VSS VSS sg13_lv_nmos w=12u  l=2u   ng=4    $ sink unit x4
 XRC   RO   rg   rf  VSS sg13_lv_nmos w=10u  l=0.5u ng=2    $ cascode unit x2
 XRB   rf   NB2  rg  PB1 VDD VSS bias_boost

@@ -33,8 +33,8 @@ XCC  GATE VSS  cap_cmim w=7u l=7u                      $ 75 fF, keeps the booste
 
 * input wells on the tail, as in integ1
 XMT   tail PB1  VDD  VDD  sg13_lv_pmos w=160u l=1u   ng=16   $ source unit x16, 20 uA
-XM1   FP   SP   tail tail sg13_lv_pmos w=200u l=1u   ng=20   $ density of the integ1 pair
-XM2   FN   SN   tail tail sg13_lv_pmos w=200u l=1u   ng=20   $ as XM1
+XM1   FP   SP   tail tail sg13_lv_pmos w=400u l=0.5u ng=40   $ density of the integ1 pair
+XM2   FN   SN   tail tail sg13_lv_pmos w=400u l=0.5u ng=40   $ as XM1
 
 * folding sinks and boosted cascodes
 XMS1  FP   NB1  VSS  VSS  sg13_lv_nmos w=24u  l=2u   ng=8    $ sink unit x8, 20 uA
