@@ -4,6 +4,7 @@
 
 IVERILOG = iverilog -g2012 -Wall
 CONFIG   = signoff/thefloatcdc.toml
+CONFIGS  = signoff/integ1.toml signoff/thefloatcdc.toml
 
 all: build/cal_sar.vvp layout
 
@@ -38,7 +39,8 @@ signoff: all
 
 # the pending list is printed whatever the verdict
 check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo: all

@@ -236,3 +236,67 @@ source stepping failed), so the bench printed no figure. A node shunt of 1 Tohm 
 transient through the four states in their order of operation. Integrating from 100 ns after each edge left 30 fC of
 C_fb transfer and 540 fC of C_int swap current in the window at slow_cold_bcs, so each state lasts 2 us and is integrated
 from 1.5 us after its edge.
+
+6 Runs after the input-pair change
+==================================
+
+The bias replica and the integ2 input pair were later brought to the density of the integ1 pair (L = 0.5 um, commit
+9426e5b). The benches that the change reaches were run again at every crossing on that tree, with integ1 extracted, as
+
+    signoff sim sweeps/crossings.toml BENCH --corner CROSSING
+
+and the results are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - slow_hot_low
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - ota1 dc_gain_db
+     - 73.0
+     - 71.9
+     - 76.6
+     - 76.0
+   * - ota1 gain at the peak X1 swing, dB
+     - 67.7
+     - 68.9
+     - 74.9
+     - 73.9
+   * - ota1 phase_margin_deg
+     - 94.1
+     - 95.2
+     - 87.0
+     - 95.8
+   * - ota1 out_cm_error_mv (CMRST high)
+     - 7.3
+     - 9.7
+     - 1.6
+     - 13.6
+   * - ota2 phase_margin_deg
+     - 85.5
+     - 81.6
+     - 78.4
+     - 81.9
+   * - ota2 tail_margin_v
+     - 0.132
+     - 0.223
+     - 0.056
+     - 0.343
+   * - startup settle_us
+     - 6.05
+     - 7.56
+     - 5.07
+     - 9.06
+   * - loops phase_margin_deg
+     - 73.1
+     - 69.4
+     - 69.8
+     - 72.1
+
+Every row is met at every crossing. The OTA1 gain at the peak swing stays under the 70 dB design budget at 1.08 V and
+105 C, where the cascodes are about 22 mV out of saturation, and is on the pending list. The integ2 tail margin is now
+above its 50 mV budget at slow_cold_bcs.
