@@ -60,6 +60,19 @@ the entry says otherwise.
    dummies. Every bit now has the same select gate, hold-down and plate wire on the dummy side, selected by the same
    bit, and the errors at codes 10 and 31 are -0.045 and -0.107% FS (density budget, section 2).
 
+1.8 Timestep too small with looser step control
+   Every loosening of the step control tried with the bench's pulse edges stopped some converter run with "Timestep too
+   small", always on a phase edge or just after one (2.505 us at the first P2 rise at slow_cold, 7.58 and 13.58 us at
+   PL falling, 34.48 us at PL rising at fast_hot). No node without capacitance caused it: 1 fF on every node, 100 pF on
+   VDD, gmin, rshunt, itl4, abstol, vntol and trapezoidal integration left the stop in place, while moving the P2 edge
+   by 0.3 ns let the same run through. What the stops share is a long step inside a 1 ns edge. The phase sources are now
+   PWL with vertices through each edge and 2.5 ns after it, which ngspice takes as breakpoints, and every run tried since
+   with trtol 7 and chgtol 1e-13 ran through, on the extracted integ1 too. The waveform is the pulse's within 2 pV.
+
+1.9 Strict settings past the bench limit
+   The slow_cold modulator run at the strict settings (trtol 1) passed the 40-minute bench limit on a loaded machine, so
+   the strict and new settings were not compared on a whole deck at slow_cold (CPU budget).
+
 2 Integrators and bias
 ======================
 
@@ -84,10 +97,13 @@ the entry says otherwise.
    At 2 kohm at VDD/2 the settling ran past 700 ns. The switches are now 100 um and 200 um wide in 10 um fingers,
    because a single PSP finger wider than about 15 um reads a threshold 0.15 V off.
 
-2.6 Tail headroom at slow_cold (open)
-   The input pair needs 0.42 V of VSG at ss and -40 C even at W/L 800 with its wells on the tail, where the plan assumed
-   0.38 V. The tail keeps 27 mV above saturation against a 50 mV budget. With the inputs 40 mV above VDD/2 the tail
-   current drops 3.4% and the gain stays at 75.3 dB, so no row is missed.
+2.6 Tail headroom at slow_cold
+   The input pair needed 0.42 V of VSG at ss and -40 C even at W/L 800 with its wells on the tail, where the plan
+   assumed 0.38 V, and the tail kept 27 mV above saturation against a 50 mV budget. The pair is now 1600 um by 0.5 um
+   a side (the same gate area, 27 mV less VSG at slow_cold), and the tail keeps 55 mV at slow_cold and 137 mV at ss,
+   1.08 V, 105 C. The bias replica and the integ2 pair followed to the same density, which brought the OTA1 output
+   common mode with CMRST high from 28 to 60 mV off VCM back to within 14 mV, and the integ2 tail from 28 mV to 56 mV
+   at slow_cold. This departs from the plan's L of 1 um for the pair (design review, R5).
 
 2.7 Booster margin with the wider input pair
    The first loops bench gave 63 and 58 degrees for the integ1 and integ2 boosters at typical and 56 degrees for integ2
@@ -95,6 +111,24 @@ the entry says otherwise.
    slow_cold, because the pair's drains load the folding node and its pole came close to the booster crossing. Each
    booster output now carries 7 um by 7 um of cap_cmim (75 fF), which moves the crossings from 36 to 53 MHz down to 13
    to 25 MHz and gives 71 to 81 degrees at every corner.
+
+2.8 Tail margin that did not move in the ota1 bench
+   With CMRST high the CMFB is bypassed, so the loop's input common mode settles where the tail and the loads balance.
+   After the pair change the outputs rose 28 mV and the printed margin stayed at 27 mV. The margin is now read in a
+   schematic-only deck with the inputs and outputs held at VDD/2.
+
+2.9 First DRC and LVS of the integ1 layout
+   The gate contacts ran past the ends of the poly strap (96 Cnt.g errors), so the strap now runs 0.16 um past the outer
+   fingers. The gate pads were under the Metal2 minimum area (M2.d) and were enlarged to 0.15 um². Ties only at the row
+   ends broke the latch-up distance (LU.a, LU.b), so every row stands on a line of ties every 8 um. Full-size dummy
+   capacitors took the MIM area to 197,053 um² (MIM.gR), so the dummy ring is 20 um wide. The first LVS missed the two
+   booster capacitors, which had been added to the schematic meanwhile, and the non-square cmim PCells inset TopMetal1 by
+   0.55 um, which left 16 dummy top plates floating (TM1.b), so the strap now overlaps by 1 um.
+
+2.10 Extracted integ1 too slow to simulate
+   Magic writes every finger as a device of its own (862 of them), and the spec check took 662 s on that netlist. The
+   fingers of each PCell are now merged back into one multi-finger device (69 MOS), which signoff checks against the
+   schematic, and the same check takes 46 s.
 
 3 Comparator and adder
 ======================
