@@ -52,14 +52,19 @@ specification.
    * - R5
      - Input pair VSG of 0.42 to 0.48 V at ss and -40 C leaves too little for the tail.
      - major
-     - Input pair at L = 1 um and W/L 800, its Cgs counted in the feedback factor.
-     - ota1 bench prints the tail margin at each corner
+     - Input pair at W/L 800 and L = 1 um first, which left 27 mV of tail margin at slow_cold. The pair is now 1600 um
+       by 0.5 um a side, the same gate area with 27 mV less VSG, outside the plan's L of 1 um. The bias replica and the
+       integ2 pair follow the same density.
+     - ota1 bench prints the tail node and the input range (extracted, every corner); the schematic-only device run
+       gives 55 mV of tail margin at slow_cold and 137 mV at ss, 1.08 V, 105 C
    * - R6
      - Summing-node switch leakage at 105 C accumulates like sensor capacitance.
      - major
      - Every switch open against a rail on a summing node, and the C_int reset switch, is a T-switch with its midpoint at
        VCM.
-     - density row at fast_hot; leakage bench at fast_hot and at ff, 1.08 V, 105 C (make crossings)
+     - density row at fast_hot; leakage bench at fast_hot and at the hot crossings (make crossings): 15 to 18 fC a
+       cycle into each summing node, over the 12 fC budget but common mode, and at most 0.0044 fC that follows the swap
+       state and integrates like sensor charge
    * - R7
      - With static phases the CMFB node and the summing nodes have no DC path, so the OTA benches have no operating
        point.
