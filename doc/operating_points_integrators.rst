@@ -12,7 +12,7 @@ Bias and integrators: operating points
 Both integrators use one OTA, a PMOS-input folded cascode whose NMOS cascodes are gain-boosted. Each booster is a
 small PMOS-input stage that holds its folding node at NB2, so the folding sinks keep a fixed VDS and the output
 resistance of the NMOS side no longer limits the gain. The PMOS loads take their gates from the CMFB node CMC. The input
-wells are tied to the tail, which saves 17 mV of VSG at slow_cold, where the tail has only 0.12 V. The integ2 OTA is a
+wells are tied to the tail, which saves 17 mV of VSG at slow_cold, where the tail has little room (section 5). The integ2 OTA is a
 4/15 copy of the integ1 OTA.
 
 Every mirror in the three blocks is built from four unit fingers of at most 10 um. Copies therefore share one current
@@ -80,7 +80,8 @@ grows by 0.5 X1 in every cycle of either state. A transient with X1 held at 0.1 
 3 Operating points
 ==================
 
-The table below lists the integ1 OTA devices at each corner, with the outputs at VCM. The margin is |VDS| less the
+The table below lists the integ1 OTA devices at each corner, with the outputs at VCM, as measured before the input pair
+was resized (commit e7a43c3). The pair and tail after the change are given in section 5. The margin is |VDS| less the
 VDsat that the PSP model reports. The integ2 devices run at the same densities and 4/15 of the currents.
 
 .. list-table::
@@ -150,10 +151,10 @@ The input pair gm is 1.03 mS at typical, 1.26 mS at slow_cold and 0.85 mS at fas
 4 Bench results
 ===============
 
-The results of the three benches at each corner are listed in the table below. They were printed by `signoff sim`
-at each corner, and the row figures are the same in the CI run of commit 015f3cf. The phase margin row takes the worse of
-the two phases (ota1: P1 loads or C_fb alone; ota2: K1 transfer or K2 hold). The swing gain is taken with (OUTP - OUTN)
-held at ±0.364 VDD, the peak X1.
+The results of the four benches at each corner are listed in the table below. They were printed by `signoff sim
+signoff/thefloatcdc.toml BENCH --corner CORNER` on the tree of commit 9426e5b, with integ1 simulated from its C-only
+extraction. The phase margin row takes the worse of the two phases (ota1: P1 loads or C_fb alone; ota2: K1 transfer or
+K2 hold). The swing gain is taken with (OUTP - OUTN) held at ±0.364 VDD, the peak X1.
 
 .. list-table::
    :header-rows: 1
@@ -164,53 +165,84 @@ held at ±0.364 VDD, the peak X1.
      - slow_cold
      - fast_hot
    * - ota1 dc_gain_db
-     - 75.9
-     - 75.6
-     - 73.5
+     - 76.8
+     - 76.7
+     - 74.1
    * - ota1 gain at peak swing (dB)
-     - 74.3
-     - 73.4
-     - 71.9
-   * - ota1 phase_margin_deg
-     - 99.2
-     - 90.5
-     - 98.0
-   * - ota1 loop crossing, P1 loads (MHz)
-     - 5.8
-     - 7.2
-     - 4.7
-   * - ota1 output CM error with CMRST (mV)
-     - 2.3
-     - 1.8
-     - 12.6
-   * - ota2 phase_margin_deg
-     - 86.5
-     - 83.7
-     - 85.0
-   * - ota2 dc_gain_db
-     - 76.2
-     - 75.8
-     - 73.7
-   * - ota2 gain at peak swing (dB)
+     - 75.2
      - 74.6
-     - 73.6
-     - 72.1
+     - 72.6
+   * - ota1 phase_margin_deg
+     - 97.2
+     - 86.2
+     - 95.7
+   * - ota1 output CM error with CMRST (mV)
+     - 2.1
+     - 1.6
+     - 13.5
+   * - ota2 phase_margin_deg
+     - 83.4
+     - 78.7
+     - 81.0
+   * - ota2 dc_gain_db
+     - 77.1
+     - 77.1
+     - 74.4
+   * - ota2 gain at peak swing (dB)
+     - 75.5
+     - 74.9
+     - 72.8
+   * - ota2 tail margin (mV)
+     - 192
+     - 56
+     - 340
+   * - loops phase_margin_deg
+     - 71.4
+     - 71.7
+     - 68.3
    * - startup settle_us
-     - 6.1
+     - 6.5
      - 5.1
-     - 8.1
+     - 8.5
 
 5 Limits
 ========
 
-The tail keeps only 27 mV above its PSP VDsat at slow_cold with the inputs at 0.54 V, short of the 50 mV budget. The
-input pair needs 0.42 V of VSG there even at W/L 800, and the VDsat of a PMOS in weak inversion at -40 C is 0.09 V. The
-tail still works as a current source: with the inputs 40 mV above VDD/2 its current falls by 3.4% and the gain stays at
-75.3 dB.
+The first input pair (800 um by 1 um a side) left the tail only 27 mV above its PSP VDsat at slow_cold with the
+inputs at 0.54 V, short of the 50 mV budget, because the pair needed 0.42 V of VSG there. The pair is now 1600 um by
+0.5 um a side, the same gate area at 27 mV less VSG. The schematic-only device run (`make ota1-devices`, tree of
+commit e7a43c3) gives the figures below, with the inputs and outputs held at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - ss, 1.08 V, 105 C
+   * - tail margin
+     - 193 mV
+     - 55 mV
+     - 354 mV
+     - 137 mV
+   * - input gm
+     - 1.150 mS
+     - 1.457 mS
+     - 0.923 mS
+     - 0.906 mS
+   * - tail current
+     - 76.8 uA
+     - 74.7 uA
+     - 78.9 uA
+     - 76.4 uA
+
+The bias replica and the integ2 pair were brought to the same density (commit 9426e5b).
 
 A C_fb packet of 12 pC with only C_fb on the summing nodes settles to 0.01% in 375 ns at typical, 350 ns at slow_cold and
 404 ns at fast_hot. The first 100 to 200 ns are slewing, because the packet kicks the summing nodes by about 0.3 V.
 
-The operating-point figures of the ota benches read device parameters and inner nets of the schematic, and the ota2 bench
-closes the DC path of the integ2 summing nodes through their inner net names. Once integ1 is extracted these names must
-come from the layout's labels.
+On the extracted integ1 the ota1 bench reads only nets (the tail is labelled in the layout), and the device figures
+come from the schematic-only deck of `make ota1-devices`. The ota2 bench still reads devices of integ2, which stays
+schematic, and closes the DC path of its summing nodes through their inner net names.
