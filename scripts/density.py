@@ -67,15 +67,21 @@ def read_waves(path):
     return time, bit, reset
 
 
-def first_counted(time, bit, reset, vdd):
-    """Index of the first cycle after the power-up reset, with BIT and RST at clean levels from there on."""
+def cycle_levels(time, bit, reset, vdd):
+    """BIT and RST sampled late in every cycle, and the first cycle that holds the integrators in reset."""
     samples = np.arange(SAMPLE_AT, time[-1], PERIOD)
     bit_at = np.interp(samples, time, bit)
     reset_at = np.interp(samples, time, reset)
     asserted = np.nonzero(reset_at > 0.8 * vdd)[0]
     if len(asserted) == 0:
         raise BadInput("the integrators were never held in reset")
-    released = asserted[0] + np.nonzero(reset_at[asserted[0]:] < 0.5 * vdd)[0]
+    return samples, bit_at, reset_at, asserted[0]
+
+
+def first_counted(time, bit, reset, vdd):
+    """Index of the first cycle after the power-up reset, with BIT and RST at clean levels from there on."""
+    samples, bit_at, reset_at, asserted = cycle_levels(time, bit, reset, vdd)
+    released = asserted + np.nonzero(reset_at[asserted:] < 0.5 * vdd)[0]
     if len(released) == 0:
         raise BadInput("the integrators were never released from reset")
     first = released[0]

@@ -11,10 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from density import BadInput, figure, read_signals
+from density import BadInput, cycle_levels, figure, read_signals
 
-PERIOD = 1e-6
-SAMPLE_AT = 0.95e-6
 COUNTED = 24
 THRESHOLD = 161
 STEPS = 5
@@ -22,16 +20,11 @@ STEPS = 5
 
 def step_totals(time, bit, reset, vdd):
     """Totals of the released runs of cycles, each bit weighted COUNTED + 1 - k for the k-th counted cycle."""
-    samples = np.arange(SAMPLE_AT, time[-1], PERIOD)
-    bit_at = np.interp(samples, time, bit)
-    reset_at = np.interp(samples, time, reset)
     # the logic's outputs are unknown until its first clock edge in reset
-    asserted = np.nonzero(reset_at > 0.8 * vdd)[0]
-    if len(asserted) == 0:
-        raise BadInput("the integrators were never held in reset")
+    samples, bit_at, reset_at, asserted = cycle_levels(time, bit, reset, vdd)
     runs = []
     current = None
-    for index in range(asserted[0], len(samples)):
+    for index in range(asserted, len(samples)):
         level, held = bit_at[index], reset_at[index]
         for name, value in (("BIT", level), ("RST", held)):
             if 0.2 * vdd < value < 0.8 * vdd:
