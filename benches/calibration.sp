@@ -14,9 +14,9 @@ calibration bench: supply ramp, reset release, SAR search of the zoom code
 * Supply ramp, reset released at its end, code not forced
 * ------------------------------------------------------------------
 
-VSUP vsup 0 PWL(0 0 5u {vdd})
+VSUP vsup 0 PWL(0 0 2u {vdd})                $ as in the modulator deck
 RSUP vsup vdd 0.2                         $ package and bond wire
-VRST rsts 0 PWL(0 0 5u 0 5.001u {vdd})
+VRST rsts 0 PWL(0 0 2u 0 2.001u {vdd})
 RRST rsts rstn 1k
 RFRC force 0 1k
 RFC0 fc0 0 1k
@@ -31,7 +31,7 @@ RFC4 fc4 0 1k
 
 * DONE is due 164 us after RSTN, at 169 us, and the run ends six cycles later
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bit) v(xdut.irst) i(VTF) i(VTZ)
-.tran 10n 175u 0 5n
+.tran 10n 172u 0 5n
 
 .control
 if (csig < 0) | (cstand < 0) | (cpin < 0)
@@ -42,10 +42,10 @@ run
 let half = vdd/2
 let done_max = vecmax(v(done))
 if done_max < half
-  echo "Error: DONE was never asserted in 175 us, no code locked"
+  echo "Error: DONE was never asserted in 172 us, no code locked"
   quit 1
 end
-meas tran done_end find v(done) at=174.5u
+meas tran done_end find v(done) at=171.5u
 if done_end < half
   echo "Error: DONE fell again before the end of the run"
   quit 1
@@ -53,12 +53,12 @@ end
 meas tran ifbu find i(VTF) at=0.5u
 meas tran izu  find i(VTZ) at=0.5u
 meas tran tdone when v(done)=$&half rise=1
-meas tran vc0 find v(code0) at=174.5u
-meas tran vc1 find v(code1) at=174.5u
-meas tran vc2 find v(code2) at=174.5u
-meas tran vc3 find v(code3) at=174.5u
-meas tran vc4 find v(code4) at=174.5u
-let lock_time_us = (tdone-5e-6)*1e6
+meas tran vc0 find v(code0) at=171.5u
+meas tran vc1 find v(code1) at=171.5u
+meas tran vc2 find v(code2) at=171.5u
+meas tran vc3 find v(code3) at=171.5u
+meas tran vc4 find v(code4) at=171.5u
+let lock_time_us = (tdone-2e-6)*1e6
 let locked_code = floor(vc0/vdd+0.5)+2*floor(vc1/vdd+0.5)+4*floor(vc2/vdd+0.5)+8*floor(vc3/vdd+0.5)+16*floor(vc4/vdd+0.5)
 let min_density = (csig+cstand+cpin+locked_code*1e-6*izu)/(-4e-6*ifbu)
 print lock_time_us locked_code min_density
