@@ -41,7 +41,7 @@ specification.
    * - R3
      - A 12-cycle power-up reset is shorter than the 20 us start-up the startup row allows.
      - major
-     - 24 reset cycles after RSTN, lock at 164 us, calibration deck from a supply ramp.
+     - 24 reset cycles after RSTN, lock at 164 us, calibration deck from a 2 us supply ramp.
      - startup bench at every corner; calibration bench from a 5 us ramp at every corner in CI
    * - R4
      - Peak X1 of 2.6 steps with 50 pF of C_int leaves 0.13 V for each stacked device at slow_cold.
@@ -113,7 +113,7 @@ specification.
      - Second round. At 13 to 16 s a cycle a 240-cycle calibration run took over 30 minutes and the converter decks alone
        came to 50 minutes on 8 cores.
      - major
-     - 24 counted cycles a step (threshold 161, lock at 164 us, deck of 175 cycles), minutes = 40 on the
+     - 24 counted cycles a step (threshold 161, lock at 164 us, deck of 172 cycles), minutes = 40 on the
        calibration bench, simulator settings taken only where paired runs agree, CI allowed 60 minutes.
      - CPU budget; CI wall time and each bench's time from the CI run
    * - R13

@@ -73,6 +73,13 @@ the entry says otherwise.
    The slow_cold modulator run at the strict settings (trtol 1) passed the 40-minute bench limit on a loaded machine, so
    the strict and new settings were not compared on a whole deck at slow_cold (CPU budget).
 
+1.10 Calibration runs stopped during the supply ramp
+   In the first whole CI run with the calibration rows, all three typical calibration runs stopped with "Timestep too
+   small" at 2.045 us, during the 5 us supply ramp at about 0.49 V. The same deck ran through with trtol 1, with the
+   default chgtol, with reltol 1e-4 or with a 2 us ramp, each of which changes the step history. The calibration deck
+   now ramps the supply in 2 us, as the modulator deck does, and releases RSTN at the ramp's end. The first 14 us of
+   every calibration case at the three corners then ran through.
+
 2 Integrators and bias
 ======================
 
