@@ -183,10 +183,14 @@ compared between the two settings.
 5 CI budget
 ===========
 
-The converter decks take seven modulator runs of 136 cycles and nine calibration runs of 175 cycles, 2,527 cycles in
+The converter decks take seven modulator runs of 136 cycles and nine calibration runs of 172 cycles, 2,500 cycles in
 all. At the 12 to 13 s a cycle measured with eight simulations sharing the eight cores, which is also how CI runs them,
-they come to about 8.8 CPU hours, or about 66 minutes on eight cores before the block benches, the model bench and the
-faults. On an unloaded core (about 8 s a cycle) they would take about 42 minutes. CI therefore does not yet fit in the
-60 minutes allowed for it, and the converter decks need about half their present cost a cycle to leave room for the
-rest. Under the same load a slow_cold calibration run (175 cycles at about 13 s) takes about 40 minutes of wall time,
-which is the calibration bench's limit.
+they come to about 8.7 CPU hours, or about 65 minutes on eight cores before the block benches, the integ1
+configuration and the faults. On an unloaded core (about 8 s a cycle) they would take about 42 minutes. CI therefore
+does not yet fit in the 60 minutes allowed for it, and the converter decks need about half their present cost a cycle
+to leave room for the rest. Under the same load a slow_cold calibration run (172 cycles at about 13 s) takes about 37
+minutes of wall time, so the calibration bench allows 60 minutes a run and the modulator bench 50, to keep a loaded
+machine from stopping a run that would finish.
+
+The CI run of commit 3e1e6f0 took about 93 minutes on eight cores, of which 4033 s were the spec check of
+thefloatcdc; the modulator runs ended after about 30 minutes and the last calibration runs about 35 minutes after that.

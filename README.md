@@ -9,8 +9,8 @@ floating target through two electrodes driven in anti-phase, so the target stays
 interference on it inject only common-mode charge. The electrodes are the input branch of the first integrator of a
 second-order feedforward switched-capacitor delta-sigma modulator clocked at 1 MHz with a one-bit quantizer. A 10 pF
 reference pair C_fb balances the sensor charge, and a five-bit zoom pair of 0.2 pF units removes the standoff. At
-power-up a SystemVerilog successive-approximation search sets the zoom code from the bitstream. The code can also be
-forced at a pin.
+power-up a SystemVerilog successive-approximation search sets the zoom code from the bitstream, and the code can also
+be forced at a pin. The first integrator is drawn in common centroid and simulated from its extraction.
 
 The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of ones and full scale 1.
 
@@ -35,27 +35,28 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The table below is spec/table.md of the CI run named in its heading, a whole `signoff run` of
-signoff/thefloatcdc.toml from `.ci/run` on a fresh clone. Every transistor figure comes from schematics with estimated
-wire loads, with the logic acting through d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
-
-The run: `.ci/run` on a fresh clone of commit 015f3cf, 2026-12-21, on eight cores (spec check 2371 s, whole run
-about 41 minutes). Its spec check ended OPEN, with every miss on the pending list. Its faults check failed, because
-the logic testbench printed misses in a form that reads as a crash; that was mended in the next commit and checked by
-running the testbench with and without the planted patch, not by another whole run.
+The table below is spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 3e1e6f0,
+2026-12-22, on eight cores, about 93 minutes in all (spec check of thefloatcdc 4033 s). integ1 is simulated from its
+C-only extraction and every other block from its schematic with estimated wire loads, with the logic acting through
+d_cosim. The run ended SIGNOFF FAIL, because the comparator bench stopped at slow_cold with "Timestep too small" under
+the converter decks' chgtol. The comparator deck now keeps the default chgtol (commit after 3e1e6f0), and
+`signoff sim signoff/thefloatcdc.toml comparator --corner slow_cold` then gave 2.91 ns; no whole CI run has been made
+since. Every other miss is on the pending list. CI takes longer than the specification's 30-minute aim, because the
+calibration rows run on transistors (CPU budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.4892 | % FS | typical code=10 csig=6p cstand=2p | 0.4653 | 0.4892 | met on the schematic |
-| Decimated density error, forced zoom code, 128 cycles | at most 1 | 0.6839 | % FS | fast_hot code=10 csig=6p cstand=2p | 0.4174 | 0.6839 | met on the schematic |
-| Supply power while converting, largest sensor | at most 2 | 0.4032 | mW | typical code=10 csig=6p cstand=2p | 0.4032 | 0.4032 | met on the schematic |
-| Time from reset release to a locked zoom code | at most 250 |  | us |  |  |  | not measured |
-| Minimum sensor's density at the locked code | at least 0.02, at most 0.14 |  |  |  |  |  | not measured |
-| First-integrator OTA DC gain | at least 60 | 73.493 | dB | fast_hot | 73.493 | 75.918 | met on the schematic |
-| First-integrator loop phase margin | at least 55 | 90.478 | deg | slow_cold | 90.478 | 99.182 | met on the schematic |
-| Second-integrator loop phase margin | at least 55 | 83.676 | deg | slow_cold | 83.676 | 86.518 | met on the schematic |
-| Decision time for a 100 uV input of either sign | at most 20 | 2.9405 | ns | slow_cold | 0.87608 | 2.9405 | met on the schematic |
-| Supply ramp to settled integrator common modes | at most 20 | 8.0587 | us | fast_hot | 5.0548 | 8.0587 | met on the schematic |
+| Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.1098 | % FS | typical code=10 csig=6p cstand=2p | 0.0218 | 0.1098 | met on the schematic |
+| Decimated density error, forced zoom code, 128 cycles | at most 1 | 0.1145 | % FS | fast_hot code=10 csig=6p cstand=2p | 0.0218 | 0.1145 | met on the schematic |
+| Supply power while converting, largest sensor | at most 2 | 0.40138 | mW | typical code=10 csig=6p cstand=2p | 0.40138 | 0.40138 | met on the schematic |
+| Time from reset release to a locked zoom code | at most 250 | 163.99 | us | typical csig=0.6p cstand=0p | 163.99 | 163.99 | met on the schematic |
+| Minimum sensor's density at the locked code | at least 0.02, at most 0.14 | 0.11163 |  | fast_hot csig=0.6p cstand=5p | 0.052676 | 0.11163 | met on the schematic |
+| First-integrator OTA DC gain | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met on the schematic |
+| First-integrator loop phase margin | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met on the schematic |
+| Second-integrator loop phase margin | at least 55 | 78.715 | deg | slow_cold | 78.715 | 83.405 | met on the schematic |
+| Decision time for a 100 uV input of either sign | at most 20 |  | ns |  |  |  | not measured |
+| Supply ramp to settled integrator common modes | at most 20 | 8.5449 | us | fast_hot | 5.0598 | 8.5449 | met on the schematic |
+| Least phase margin of the bias servo and gain-booster loops | at least 55 | 68.29 | deg | fast_hot | 68.29 | 71.699 | met |
 | Dynamic range in 1 kHz, noise estimated from .noise | at least 78 |  | dB |  |  |  | not measured |
 | Decimated output shift from its value at nominal capacitances | at most 0.2 |  | % FS |  |  |  | not measured |
 | Model against transistors, decimated density | at most 1 |  | % FS |  |  |  | not measured |
@@ -67,53 +68,92 @@ running the testbench with and without the planted patch, not by another whole r
 | Dynamic range in 1 kHz, stretch | at least 84 |  | dB |  |  |  | not measured (stretch) |
 | Target-node interference rejection, pair 1% apart | at least 60 |  | dB |  |  |  | not measured (stretch) |
 
-The density rows compare the decimated density with (C_x - C_zoom) / C_fb, where C_zoom and C_fb are measured in the
-same deck from replica cap_cmim units at that corner. The bench puts 2 pF of pin capacitance on each electrode. It sits
-at a fixed potential, as the still target does, so the converter reads it as standoff, and C_x in the expected density
-is the electrode's whole capacitance (signal, standoff and pin).
+The drawn integ1 is judged on its own in signoff/integ1.toml (DRC, LVS, extraction and the OTA1 rows on the extracted
+cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
 
-The calibration rows are not judged in CI, because the nine 240-cycle calibration runs take about an hour of CPU each
-(CPU budget, section 2). They run by `make calibration`. The three typical-corner runs were made by
-`signoff sim sweeps/calibration.toml calibration --corner typical` on the tree of commit 015f3cf. They are listed in
-the table below, on schematics with the logic acting. The slow_cold and fast_hot runs have not been made.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| First-integrator OTA DC gain, integ1 extracted | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met |
+| First-integrator loop phase margin, integ1 extracted | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met |
 
-| Standoff | Locked code | Lock time after RSTN | Minimum sensor's density (limit 0.02 to 0.14) |
-|---|---|---|---|
-| 0 pF | 9 | 223.99 us | 0.0797 |
-| 2.5 pF | 21 | 223.99 us | 0.0894 |
-| 5 pF | 31 | 223.99 us | 0.1391 |
+## 3 Calibration and zoom range
 
-At 5 pF of standoff the search ends at the largest code, and the density only just meets the limit at typical. With
-the 10% smaller bcs capacitors at fast_hot it comes to about 0.22 by hand calculation.
+After RSTN the integrators are held in reset for 24 cycles. Each of the five SAR steps then resets them for 4 cycles
+and weighs the next 24 bits as a cascade of two integrators (weights 24 down to 1, 300 in all). A trial bit is kept
+when the total reaches 161, that is mu of at least 0.0696, so the locked code is the one that leaves the larger
+residual. DONE rises 164 us after RSTN.
 
-Open items, with their reasons, are listed in signoff/pending, which CI prints.
+The table below lists the calibration runs of the same CI run, on transistors with the logic acting.
 
-## 3 Use
+| Corner | Standoff | Locked code | Lock time after RSTN (us) | Minimum sensor's density |
+|---|---|---|---|---|
+| typical | 0pF | 4 | 163.99 | 0.0798 |
+| typical | 2.5pF | 16 | 163.99 | 0.0895 |
+| typical | 5pF | 29 | 163.99 | 0.0793 |
+| slow_cold | 0pF | 4 | 163.99 | 0.0654 |
+| slow_cold | 2.5pF | 16 | 163.99 | 0.0527 |
+| slow_cold | 5pF | 27 | 163.99 | 0.0599 |
+| fast_hot | 0pF | 5 | 163.99 | 0.0774 |
+| fast_hot | 2.5pF | 19 | 163.99 | 0.0745 |
+| fast_hot | 5pF | 31 | 163.99 | 0.1116 |
 
-On a fresh machine with the tools of the `chip` image (ngspice 45, Icarus Verilog 13, Yosys, and `signoff`):
+The zoom code reaches 31 units, so the fixed capacitance of each electrode (standoff, pin and strays not cancelled)
+must stay at or below 6.24 pF with bcs capacitors for the minimum sensor of 0.6 pF to land under mu = 0.14. The
+benches assume 1 pF of pin capacitance a side (analog pad, ESD diodes, bond wire and package pin), which leaves 5.24
+pF of standoff. One run outside CI at fast_hot with a 1.24 pF pin and 5 pF of standoff locked code 31 at mu = 0.1382
+(`signoff sim signoff/thefloatcdc.toml calibration --corner fast_hot --at cpin=1.24p --at cstand=5p`, tree of commit
+79c9e44), close to the limit.
+
+## 4 Use
+
+On a machine with the tools of section 5:
 
     make demo          # calibrate, then convert a 3.3 pF sensor with 2.5 pF of standoff at typical; prints the density
-    bash .ci/run       # installs the Python packages, builds, runs the tests and the whole sign-off (about 50 min)
+    bash .ci/run       # installs the Python packages, builds, runs the tests and signs off both configurations
 
 `make demo` runs the calibration bench and then the modulator bench with the locked code forced, and prints
-`locked_code`, `density` and `density_expected`. It takes about an hour and a half of CPU. Other sensors are given as `CSIG=6p CSTAND=1p make demo`.
+`locked_code`, `density` and `density_expected`. It takes about an hour of CPU. Other sensors are given as
+`CSIG=6p CSTAND=1p make demo`. Longer sweeps run outside CI and their results are recorded in doc/:
 
-## 4 Sign-off
+| Target or command | What it runs | Record |
+|---|---|---|
+| `make layout` | draws integ1 and extracts it (part of every build) | doc/layout.rst |
+| `make crossings` | each block's shortest bench at the four corner crossings | doc/crossings.rst |
+| `make mismatch` | fixed-seed capacitor pair and offset runs, ten seeds a corner | doc/mismatch.rst |
+| `make ota1-devices` | OTA1 device margins on the schematic | doc/operating_points_integrators.rst |
+| `signoff sim sweeps/density.toml balance` | effective density from the C_int charge | doc/density_budget.rst |
 
-The project needs `signoff`, the sign-off command installed on the machine, which runs every bench at the typical,
-slow_cold and fast_hot corners and holds each figure to the specification's limits in signoff/thefloatcdc.limits.toml.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+## 5 Sign-off and tools
 
-## 5 Layout of the repository
+The project needs `signoff`, the sign-off command installed on the machine. It runs every bench at the typical,
+slow_cold and fast_hot corners and holds each figure to the specification's limits in the locked files
+signoff/thefloatcdc.limits.toml and signoff/integ1.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+The tools used are listed below, with the versions the results were made with.
+
+| Tool | Version | Used for |
+|---|---|---|
+| signoff | 1.6c | sign-off of both configurations, extraction, DRC and LVS |
+| ngspice | 45 | every bench |
+| Icarus Verilog | 13.0 | the logic in d_cosim and its testbench |
+| Yosys | 0.69 | the logic's OpenROAD flow, not built yet (checked for by .ci/run) |
+| KLayout | 0.30.8 | the kit's PCells, DRC |
+| Magic, netgen | 8.3.629, as installed | extraction and LVS, run by signoff |
+| Python | 3.11 with numpy, scipy, gdstk, matplotlib, pytest | scripts, layout, tests |
+
+The Python packages come from PyPI and are installed by .ci/run.
+
+## 6 Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, gates.spice with the shared gates and switches, floatcdc.spice the top |
+| layout/ | the integ1 layout script, its PCell runner, the finger merge and the picture script |
 | benches/ | ngspice decks, one a bench, and harness.spice with the converter's bench surroundings |
 | rtl/, tb/ | calibration logic and its self-checking Icarus testbench |
-| scripts/ | gm/ID tables, the density decimator, the logic bench and the demo |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, failures and operating points |
+| scripts/ | gm/ID tables, the density and SAR measurements, the logic bench and the demo |
+| signoff/ | both configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the runs made outside CI |
+| doc/ | design review, failures, budgets, operating points, layout, crossings and mismatch |
 | tests/ | pytest tests, their cases, and the planted faults |
-
-The Python packages are numpy, scipy, gdstk, matplotlib and pytest, all served by PyPI.
