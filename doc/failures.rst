@@ -160,6 +160,11 @@ the entry says otherwise.
    With P1 held low in the bench, the inner stack nodes of the cfb drivers float and the operating point failed once.
    A `.nodeset` on those nodes in the bench fixed it.
 
+3.6 Comparator bench stopped at slow_cold under the converter settings
+   In the CI run of commit 3e1e6f0 the comparator bench stopped with "Timestep too small" at 3.48 us at slow_cold, under
+   the chgtol of 1e-13 that the configuration sets for the converter decks. The comparator deck now sets the default
+   chgtol again, and its slow_cold run gives 2.91 ns.
+
 4 Logic
 =======
 
