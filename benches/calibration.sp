@@ -29,7 +29,7 @@ RFC4 fc4 0 1k
 * Figures
 * ------------------------------------------------------------------
 
-* DONE is due 164 us after RSTN, at 169 us, and the run ends six cycles later
+* DONE is due 164 us after RSTN, at 166 us, and the run ends six cycles later
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bit) v(xdut.irst) i(VTF) i(VTZ)
 .tran 10n 172u 0 5n
 
