@@ -194,3 +194,5 @@ machine from stopping a run that would finish.
 
 The CI run of commit 3e1e6f0 took about 93 minutes on eight cores, of which 4033 s were the spec check of
 thefloatcdc; the modulator runs ended after about 30 minutes and the last calibration runs about 35 minutes after that.
+The landing CI run of commit 0f5dd61, with the comparator deck mended, passed in 4349 s, so CI is still about 12
+minutes over its 60-minute allowance.

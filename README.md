@@ -40,9 +40,9 @@ The table below is spec/table.md of the CI run named here: `.ci/run` on a fresh 
 C-only extraction and every other block from its schematic with estimated wire loads, with the logic acting through
 d_cosim. The run ended SIGNOFF FAIL, because the comparator bench stopped at slow_cold with "Timestep too small" under
 the converter decks' chgtol. The comparator deck now keeps the default chgtol (commit after 3e1e6f0), and
-`signoff sim signoff/thefloatcdc.toml comparator --corner slow_cold` then gave 2.91 ns; no whole CI run has been made
-since. Every other miss is on the pending list. CI takes longer than the specification's 30-minute aim, because the
-calibration rows run on transistors (CPU budget).
+`signoff sim signoff/thefloatcdc.toml comparator --corner slow_cold` then gave 2.91 ns. The landing CI run of commit
+0f5dd61, which carries that fix, passed in 4349 s. Every other miss is on the pending list. CI takes longer than the
+specification's 30-minute aim, because the calibration rows run on transistors (CPU budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -152,6 +152,7 @@ The Python packages come from PyPI and are installed by .ci/run.
 | layout/ | the integ1 layout script, its PCell runner, the finger merge and the picture script |
 | benches/ | ngspice decks, one a bench, and harness.spice with the converter's bench surroundings |
 | rtl/, tb/ | calibration logic and its self-checking Icarus testbench |
+| model/ | the converter model, so far its sinc3 decimator |
 | scripts/ | gm/ID tables, the density and SAR measurements, the logic bench and the demo |
 | signoff/ | both configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs made outside CI |
