@@ -22,25 +22,22 @@ COUNTED = 128
 BALANCED = 24
 
 
-class BadInput(Exception):
-    pass
+# one sinc3 kernel and bit check for the benches and the model
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.decimator import BadInput, check_bits, kernel  # noqa: E402
 
 
 def sinc3_weights(length=BOXCAR):
-    box = np.ones(length)
-    taps = np.convolve(np.convolve(box, box), box)
-    return taps / taps.sum()
+    return kernel(length)
 
 
 def decimate(bits, length=BOXCAR):
     """Density 2p - 1 of a 0/1 sequence through one sinc3 output over its last taps."""
-    bits = np.asarray(bits, dtype=float)
-    weights = sinc3_weights(length)
-    if bits.ndim != 1 or len(bits) < len(weights):
-        raise BadInput(f"need at least {len(weights)} bits, got {bits.size}")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise BadInput("bits must be 0 or 1")
-    return float(np.dot(weights, 2 * bits[-len(weights):] - 1))
+    levels = 2 * check_bits(bits) - 1
+    weights = kernel(length)
+    if levels.size < weights.size:
+        raise BadInput(f"need at least {weights.size} bits, got {levels.size}")
+    return float(np.dot(weights, levels[-weights.size:]))
 
 
 def read_signals(path, count):
