@@ -15,6 +15,9 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 logic:
 	scripts/logic_bench.sh
 
+flow:
+	scripts/flow.sh
+
 # integ1 drawn from the kit's PCells, one KLayout run a device, then
 # extracted with the fingers of each PCell merged for simulation speed
 layout: build/layout/integ1_extracted.spice
@@ -87,7 +90,25 @@ mismatch:
 	  --out build/mismatch/mimdraw/typical || status=1; \
 	exit $$status
 
+# strict against new simulator settings, same deck, outside CI
+SPEED_CORNERS = slow_cold fast_hot
+
+speed-pair: layout
+	@status=0; \
+	for corner in $(SPEED_CORNERS); do \
+	  signoff sim sweeps/speed_strict.toml modulator --corner $$corner --at csig=6p -j 1 \
+	    --out build/speed_pair/strict/$$corner & \
+	  signoff sim $(CONFIG) modulator --corner $$corner --at csig=6p -j 1 \
+	    --out build/speed_pair/new/$$corner & \
+	done; \
+	signoff sim sweeps/speed_strict.toml calibration --corner fast_hot --at cstand=5p -j 1 \
+	  --out build/speed_pair/strict/calibration & \
+	signoff sim $(CONFIG) calibration --corner fast_hot --at cstand=5p -j 1 \
+	  --out build/speed_pair/new/calibration & \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all logic gmid test signoff check demo crossings mismatch clean layout layout-gds ota1-devices
+.PHONY: all logic flow gmid test signoff check demo crossings mismatch clean layout layout-gds ota1-devices speed-pair

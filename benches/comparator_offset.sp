@@ -8,6 +8,9 @@ comparator_offset bench: input offset by successive approximation
 .include ../circuits/comparator.spice
 .option method=gear reltol=1e-4
 
+* the converter decks loosen chgtol, which stops this deck at a strobe
+.option chgtol=1e-14
+
 * ------------------------------------------------------------------
 * Supply, comparator current and VCM
 * ------------------------------------------------------------------
@@ -69,11 +72,13 @@ save v(bit)
 * ------------------------------------------------------------------
 
 * each trial is its own operating point and strobe. The two ends of
-* the span must decide each way, or no offset is printed
+* the span must decide each way, or no offset is printed. The upper end
+* sits 3% further out so that no trial lands on exactly zero, where a
+* comparator drawn without mismatch stays metastable
 let supply = vdd
 let high = 0.5*supply
 let lo = -span
-let hi = span
+let hi = 1.03*span
 let trial = 0
 let ends_ok = 0
 let unread = 0
