@@ -99,6 +99,14 @@ while trial lt 16
   tran 0.5n 90n
   let level = -1
   meas tran level find v(bit) at=88n
+
+  * A strobe within a few uV of the threshold can stop the transient with
+  * "Timestep too small"; the trial is then run again once with a 50 ps
+  * largest step, and counts as unread only if that fails too
+  if level lt 0
+    tran 0.1n 90n 0 50p
+    meas tran level find v(bit) at=88n
+  end
   if level lt 0
     let unread = unread + 1
   end

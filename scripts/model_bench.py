@@ -283,6 +283,8 @@ def main(argv):
         sys.exit("usage: model_bench.py model|agreement|interference   (in a signoff command bench)")
     try:
         benches[argv[1]](environment())
+    except KeyError as error:
+        sys.exit(f"model_bench.py: no figure {error} among the block results")
     except (BadInput, ValueError, OSError) as error:
         sys.exit(f"model_bench.py: {error}")
 
