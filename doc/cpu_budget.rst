@@ -168,17 +168,60 @@ settings of section 1 would take about 8 s, so the budget of 6 s a cycle at slow
 
 A setting is taken only where the same deck at the strict settings and at the new ones gives decimated densities
 within 0.05% FS at slow_cold and at fast_hot, and, for the calibration deck, the same locked code and the same counted
-totals of every SAR step. The strict run of the slow_cold pair of section 3 was stopped by the 40-minute limit before
-it wrote its bits, so that pair gave no comparison. A fast_hot pair (modulator, 6 pF, code 10) was
-started on identical netlists at 06:44 UTC on the tree of commit 1159bca, each run by ngspice alone so that no
-time-out applies. The new run gave a density of 0.796798 against 0.797943 expected (0.1145% FS) after 1,686 s of CPU
-with about five simulations on the machine. The strict run had not ended when this note was written.
+totals of every SAR step. The strict settings keep chgtol at its default and leave trtol at the 1 that ngspice sets
+for XSPICE devices. They are in sweeps/speed_strict.toml, which is signoff/thefloatcdc.toml without the two settings
+and with a 240-minute limit a run, and `make speed-pair` runs both sides on the same netlists, each on one core. The
+runs below were started at 18:36 UTC (modulator) and 19:28 UTC (calibration) on the tree of commit 9d2ec31, with
+integ1 from its extraction and four to six simulations on the machine.
 
-The calibration deck saves its bits, and scripts/sar_totals.py, the bench's post script, prints each step's total with
-the logic's own weighting (24 counted bits weighted 24 down to 1, kept at 161 or more) and fails when the code that the
-totals give differs from the code pins. The fast_hot run at 5 pF of section 3 gave totals of 212, 188, 176, 170 and 166,
-code 31, the code on the pins. No strict calibration run was made, so the locked code and the totals are not yet
-compared between the two settings.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - Deck
+     - Corner
+     - Strict
+     - New
+     - Difference
+   * - modulator, 6 pF, code 10, density
+     - slow_cold
+     - 0.616738
+     - 0.616990
+     - 0.0252% FS
+   * - modulator, 6 pF, code 10, density
+     - fast_hot
+     - 0.796798
+     - 0.796798
+     - 0.0000% FS
+   * - calibration, 5 pF standoff, code and step totals
+     - fast_hot
+     - 31; 212, 188, 176, 170, 166
+     - 31; 212, 188, 176, 170, 166
+     - none
+   * - modulator, wall time of 136 cycles
+     - slow_cold
+     - 34.0 min
+     - 14.6 min
+     - 2.3 times
+   * - modulator, wall time of 136 cycles
+     - fast_hot
+     - 30.1 min
+     - 13.8 min
+     - 2.2 times
+   * - calibration, wall time
+     - fast_hot
+     - 36.1 min
+     - 17.4 min
+     - 2.1 times
+
+Both modulator pairs are inside 0.05% FS, and the calibration pair locks the same code with the same totals and the
+same minimum density (0.11163), so the settings of section 1 are taken. The fast_hot modulator pair gives the same
+density to six digits, although the saved waveforms differ in their last digits.
+
+Each run held one core at about 100% throughout, so the wall times are CPU times. The new modulator run at slow_cold
+took 6.4 s a cycle with four to six simulations on the machine, against 12.9 s with eight to nine (section 3). The
+cost a cycle therefore depends strongly on how many simulations share the machine, and the 6 s budget at slow_cold
+is missed by about 7% even on a lightly loaded machine.
 
 5 CI budget
 ===========

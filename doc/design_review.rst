@@ -64,7 +64,8 @@ specification.
        VCM.
      - density row at fast_hot; leakage bench at fast_hot and at the hot crossings (make crossings): 15 to 18 fC a
        cycle into each summing node, over the 12 fC budget but common mode, and at most 0.0044 fC that follows the swap
-       state and integrates like sensor charge
+       state and integrates like sensor charge; the model and agreement benches run the leakage bench at each corner in
+       CI and carry that swap-following charge into the model
    * - R7
      - With static phases the CMFB node and the summing nodes have no DC path, so the OTA benches have no operating
        point.
@@ -142,7 +143,9 @@ specification.
      - minor
      - The transistor point of the mismatch runs is an incremental estimate, taken here from the first integrator's
        charge each cycle (balance bench), which the bit pattern does not move.
-     - balance bench, nominal and three seeds at typical, outside CI
+     - balance bench, nominal and three seeds at typical, outside CI; in CI the agreement bench takes the transistor
+       density by the same charge-balance estimate at every corner, and the model bench gives mismatch_shift from ten
+       fixed seeds of the pair and offset benches at each corner, against the same blocks without the draws
    * - R17
      - Second round. The PB1 servo and the four gain boosters are feedback loops with no stability row, and a booster
        near the main loop's non-dominant pole rings.

@@ -206,3 +206,28 @@ the entry says otherwise.
 5.5 First OTA1 offset bench
    In unity feedback with CMRST high the output common mode sat 36 to 305 mV off under mismatch and 2 of 3 seeds
    stopped. The bench now holds the outputs at VDD/2 and sweeps the input to where the two output currents balance.
+
+5.6 Comparator offset without mismatch
+   The model bench also runs the offset benches with the kit's mismatch draws taken out, as the nominal side of the
+   mismatch shift. The comparator is then exactly symmetric, and the third trial of the search, at exactly zero
+   input, left the latch metastable, so no decision was read. The upper end of the search now sits 3% further out,
+   and no trial lands on zero.
+
+5.7 Comparator offset bench under the converter settings
+   In the model bench the offset deck runs with the options of signoff/thefloatcdc.toml, whose chgtol of 1e-13 suits
+   the converter decks. A typical mismatch sample stopped at a strobe with "Timestep too small". The deck now sets
+   chgtol back to 1e-14, as the comparator deck does. One slow_cold sample still stopped at the strobe of its 15th
+   trial, within a few microvolts of the threshold. A trial whose decision can't be read is now run again once with a
+   50 ps largest step, which read that trial (offset 2.58 mV), and it counts as unread only if the rerun fails too.
+
+6 Model
+=======
+
+6.1 OTA noise charged onto the whole summing node
+   The first cut of the model charged the OTA1 noise and offset onto every capacitance on the summing node, C_int
+   included (97 pF), and the kT/C of both sides onto the differential charge in full. It gave 88 dB of dynamic range
+   at the design values. Only the capacitors switched off the node at the end of a phase keep the noise sampled there
+   (the sensor and zoom pairs in P1, C_fb in P2), a capacitor that stays on the node only sees the difference of two
+   samples, and the differential charge is half the difference of the two sides in the units of the signal. With
+   those corrections the design values give 106 dB, and the tests hold the white noise and kT/C against their
+   equations.

@@ -185,6 +185,12 @@ VCM from a VDD/2 source through 10 kohm. The bias block sources 20.0 to 20.5 uA 
 and comparator: operating points, section 2). With the bias block (the deck of commit dbfd461), typical gave a sigma of
 2.69 mV over seeds 1 to 10.
 
+The comparator offset bench was changed after these runs for the model bench, which runs it under the converter
+configuration and also without mismatch draws. Its search now starts 3% further out on the upper side, it sets chgtol
+back to 1e-14, and a trial whose transient stopped is run again once with a 50 ps largest step (failures, sections 5.6
+and 5.7). The figures above come from the earlier deck. The model bench's own runs of the pair and offset benches, ten
+seeds at each corner in CI, feed the mismatch_shift row.
+
 The OTA1 offset is taken with CMRST high and the outputs held, so the CMFB's own mismatch is not in it. In operation
 the capacitor swap moves the OTA1 offset to half the clock. The comparator offset is suppressed by the loop behind two
 integrators and is not part of any row.

@@ -122,6 +122,8 @@ On a machine with the tools of section 5:
 | `make mismatch` | fixed-seed capacitor pair and offset runs, ten seeds a corner | doc/mismatch.rst |
 | `make ota1-devices` | OTA1 device margins on the schematic | doc/operating_points_integrators.rst |
 | `signoff sim sweeps/density.toml balance` | effective density from the C_int charge | doc/density_budget.rst |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow (also the CI bench "flow") | section 2 |
+| `make speed-pair` | the modulator and calibration decks at the strict and the CI simulator settings | doc/cpu_budget.rst |
 
 ## 5 Sign-off and tools
 
@@ -137,7 +139,8 @@ The tools used are listed below, with the versions the results were made with.
 | signoff | 1.6c | sign-off of both configurations, extraction, DRC and LVS |
 | ngspice | 45 | every bench |
 | Icarus Verilog | 13.0 | the logic in d_cosim and its testbench |
-| Yosys | 0.69 | the logic's OpenROAD flow, not built yet (checked for by .ci/run) |
+| Yosys | 0.69 | synthesis in the logic's OpenROAD flow |
+| OpenROAD, OpenROAD-flow-scripts | 26Q2, the flow installed in $FLOW_HOME | place and route of the logic, slack at the slow and fast corners |
 | KLayout | 0.30.8 | the kit's PCells, DRC |
 | Magic, netgen | 8.3.629, as installed | extraction and LVS, run by signoff |
 | Python | 3.11 with numpy, scipy, gdstk, matplotlib, pytest | scripts, layout, tests |
@@ -152,8 +155,9 @@ The Python packages come from PyPI and are installed by .ci/run.
 | layout/ | the integ1 layout script, its PCell runner, the finger merge and the picture script |
 | benches/ | ngspice decks, one a bench, and harness.spice with the converter's bench surroundings |
 | rtl/, tb/ | calibration logic and its self-checking Icarus testbench |
-| model/ | the converter model, so far its sinc3 decimator |
-| scripts/ | gm/ID tables, the density and SAR measurements, the logic bench and the demo |
+| model/ | the converter model: the loop a cycle at a time with its noise, offsets, gain, settling, leakage and SAR calibration, and the sinc3 decimator |
+| flow/ | design files of the logic's run through the kit's stock OpenROAD flow |
+| scripts/ | gm/ID tables, the density and SAR measurements, the model, agreement and interference benches, the logic bench, the flow and the demo |
 | signoff/ | both configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs made outside CI |
 | doc/ | design review, failures, budgets, operating points, layout, crossings and mismatch |
