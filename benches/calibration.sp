@@ -64,4 +64,7 @@ let min_density = (csig+cstand+cpin+locked_code*1e-6*izu)/(-4e-6*ifbu)
 print lock_time_us locked_code min_density
 linearize v(bit) v(xdut.irst) v(done)
 wrdata calibration_bits.txt v(bit) v(xdut.irst) v(done)
+setplot tran1
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
+wrdata calibration_code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
 .endc

@@ -152,6 +152,7 @@ let ri = (i(vip)-i(vin))/(i(vmp)-i(vmn))
 let t = (ac1.tv*ri-1)/(ac1.tv+ri+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_gain.txt tdb tph
 let crossing_p1 = 0
 let phase_p1 = -999
 meas ac crossing_p1 when tdb=0 fall=1

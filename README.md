@@ -123,6 +123,8 @@ On a machine with the tools of section 5:
 | `make ota1-devices` | OTA1 device margins on the schematic | doc/operating_points_integrators.rst |
 | `signoff sim sweeps/density.toml balance` | effective density from the C_int charge | doc/density_budget.rst |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow (also the CI bench "flow") | section 2 |
+| `python3 scripts/datasheet_table.py build/signoff/thefloatcdc --integ1 build/signoff/integ1 --run-name NAME` | the datasheet's specification table from a signoff run | doc/datasheet_table.rst |
+| `python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name NAME` | the datasheet's curves from a signoff run | doc/plots/ |
 | `make speed-pair` | the modulator and calibration decks at the strict and the CI simulator settings | doc/cpu_budget.rst |
 
 ## 5 Sign-off and tools
@@ -160,5 +162,5 @@ The Python packages come from PyPI and are installed by .ci/run.
 | scripts/ | gm/ID tables, the density and SAR measurements, the model, agreement and interference benches, the logic bench, the flow and the demo |
 | signoff/ | both configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs made outside CI |
-| doc/ | design review, failures, budgets, operating points, layout, crossings and mismatch |
+| doc/ | datasheet with its curves, design review, failures, budgets, operating points, layout, crossings and mismatch |
 | tests/ | pytest tests, their cases, and the planted faults |
