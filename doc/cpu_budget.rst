@@ -239,3 +239,53 @@ The CI run of commit 3e1e6f0 took about 93 minutes on eight cores, of which 4033
 thefloatcdc; the modulator runs ended after about 30 minutes and the last calibration runs about 35 minutes after that.
 The landing CI run of commit 0f5dd61, with the comparator deck mended, passed in 4349 s, so CI is still about 12
 minutes over its 60-minute allowance.
+
+The CI run of commit 4673e94 (`.ci/run` on a fresh clone, started 20:28 UTC on eight cores) passed in 3564 s, inside
+the 60-minute allowance, with the model, agreement, interference and flow benches and three planted faults in it.
+The spec check of thefloatcdc took 2823 s and its faults 686 s. Each converter run held one core with up to eight
+simulations on the machine. The times of single runs, from the first and last files of each run folder, are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+     - Cost a cycle
+   * - modulator (136 cycles)
+     - 7
+     - 931 s, slow_cold 0.6 pF
+     - 6,363 s
+     - 6.6 to 6.8 s
+   * - calibration (about 172 cycles)
+     - 9
+     - 1,204 s, slow_cold 5 pF standoff
+     - 10,381 s
+     - 6.5 to 7.0 s
+   * - model (nominal and ten samples a corner)
+     - 33
+     - 182 s, a nominal run
+     - 2,223 s
+     -
+   * - agreement (24 counted cycles and block runs)
+     - 3
+     - 387 s
+     - 1,155 s
+     -
+   * - flow
+     - 1
+     - 95 s
+     - 95 s
+     -
+   * - every other bench
+     - 19
+     - 104 s, comparator
+     - 674 s
+     -
+
+A converter cycle at slow_cold therefore cost 6.8 s in this run, against 12 to 13 s in the CI runs of commits 3e1e6f0
+and 0f5dd61 on the same settings. The 6 s budget a cycle at slow_cold is still missed by about 13%.
+

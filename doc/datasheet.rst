@@ -189,7 +189,7 @@ The times are the starts of the edges within the cycle.
 ===============
 
 The table below holds every row of the specification, with the worst value over the corners and conditions of the
-CI_RUN_NAME. The margin is the distance of the worst value from the nearer limit, negative when the row is unmet. The
+CI run of commit 4673e94 (fresh clone, 2026-12-22). The margin is the distance of the worst value from the nearer limit, negative when the row is unmet. The
 source column tells whether a value comes from the model, from the schematic or from the extracted layout. A row
 whose bench simulates a cell from its schematic is marked schematic even where integ1 in it is extracted. Configured
 netlists marks a bench that instantiates none of the converter's cells whole (the loops bench drives sub-blocks of the
@@ -491,30 +491,30 @@ section 4.
 11 Main curves
 ==============
 
-The curves below are drawn by ``scripts/plots.py`` from the CI_RUN_NAME, and each figure names its run in its lower
+The curves below are drawn by ``scripts/plots.py`` from the CI run of commit 4673e94 (fresh clone, 2026-12-22), and each figure names its run in its lower
 edge. They are made again from a run folder as
 
-    python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name "CI_RUN_NAME"
+    python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name "CI run of commit 4673e94 (fresh clone, 2026-12-22)"
 
 .. figure:: plots/density.png
 
    Decimated density over 128 cycles with the zoom code forced, measured and expected, and its error in % FS, against
-   C_x = csig + cstand + 1 pF of pin at the three corners, from every modulator run of the CI_RUN_NAME (schematic,
+   C_x = csig + cstand + 1 pF of pin at the three corners, from every modulator run of the CI run of commit 4673e94 (fresh clone, 2026-12-22) (schematic,
    integ1 extracted).
 
 .. figure:: plots/model_spectrum.png
 
-   Bitstream power spectrum of the model at typical, with parameters from the model bench of the CI_RUN_NAME, 2^18
+   Bitstream power spectrum of the model at typical, with parameters from the model bench of the CI run of commit 4673e94 (fresh clone, 2026-12-22), 2^18
    cycles at mu = 0.375 and seed 1. The 1 kHz band is shaded, and dr_db in the title is the figure of that bench.
 
 .. figure:: plots/calibration.png
 
-   Zoom code and DONE against time in the calibration run at typical with 2.5 pF of standoff of the CI_RUN_NAME, on
+   Zoom code and DONE against time in the calibration run at typical with 2.5 pF of standoff of the CI run of commit 4673e94 (fresh clone, 2026-12-22), on
    transistors with the logic. Time counts from the start of the 2 us supply ramp, at whose end RSTN is released.
 
 .. figure:: plots/ota1_loop_gain.png
 
-   OTA1 loop gain with P1 loads at typical, from the ota1 bench of the CI_RUN_NAME, integ1 extracted and the bias block
+   OTA1 loop gain with P1 loads at typical, from the ota1 bench of the CI run of commit 4673e94 (fresh clone, 2026-12-22), integ1 extracted and the bias block
    a schematic. The dashed line marks the loop crossing, where the phase margin is read.
 
 .. figure:: integ1_layout.png

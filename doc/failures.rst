@@ -218,7 +218,9 @@ the entry says otherwise.
    the converter decks. A typical mismatch sample stopped at a strobe with "Timestep too small". The deck now sets
    chgtol back to 1e-14, as the comparator deck does. One slow_cold sample still stopped at the strobe of its 15th
    trial, within a few microvolts of the threshold. A trial whose decision can't be read is now run again once with a
-   50 ps largest step, which read that trial (offset 2.58 mV), and it counts as unread only if the rerun fails too.
+   50 ps largest step, and it counts as unread only if the rerun fails too. The generated deck of that sample (seed 2,
+   slow_cold, tree of commit 7ded29a), rerun with the change, read every trial and gave an offset of 2.58 mV, and all
+   ten slow_cold samples of the model bench then ran through.
 
 6 Model
 =======

@@ -210,8 +210,14 @@ def list_table(items):
 
 
 def shown_path(path):
+    """A path as seen from the project's root, also for a run made in another clone."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    if path.is_relative_to(ROOT):
+        return str(path.relative_to(ROOT))
+    if "build" in path.parts:
+        start = len(path.parts) - 1 - path.parts[::-1].index("build")
+        return str(Path(*path.parts[start:]))
+    return str(path)
 
 
 def document(run_name, tables):

@@ -35,14 +35,16 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The table below is spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 3e1e6f0,
-2026-12-22, on eight cores, about 93 minutes in all (spec check of thefloatcdc 4033 s). integ1 is simulated from its
-C-only extraction and every other block from its schematic with estimated wire loads, with the logic acting through
-d_cosim. The run ended SIGNOFF FAIL, because the comparator bench stopped at slow_cold with "Timestep too small" under
-the converter decks' chgtol. The comparator deck now keeps the default chgtol (commit after 3e1e6f0), and
-`signoff sim signoff/thefloatcdc.toml comparator --corner slow_cold` then gave 2.91 ns. The landing CI run of commit
-0f5dd61, which carries that fix, passed in 4349 s. Every other miss is on the pending list. CI takes longer than the
-specification's 30-minute aim, because the calibration rows run on transistors (CPU budget).
+The table below is spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 4673e94,
+2026-12-22, on eight cores, 3564 s in all (spec check of thefloatcdc 2823 s, its faults 686 s). Both configurations
+ended SIGNOFF PASS, and the three planted faults of thefloatcdc and the layout fault of integ1 were caught. integ1 is
+simulated from its C-only extraction and every other block from its schematic with estimated wire loads, with the
+logic acting through d_cosim. The model rows come from the Python model (model/floatcdc.py), whose parameters the
+model bench takes from block runs at the same corner (integ1 extracted); the noise of the clocked circuit is an
+estimate from .noise. The agreement row compares the model with the whole converter on transistors, whose density is
+taken from the first integrator's charge balance over 24 cycles. The logic rows come from Icarus and from the kit's
+stock OpenROAD flow. The stretch row of interference rejection is missed and is listed in signoff/pending. CI takes
+longer than the specification's 30-minute aim, because the calibration rows run on transistors (CPU budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,19 +56,19 @@ specification's 30-minute aim, because the calibration rows run on transistors (
 | First-integrator OTA DC gain | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met on the schematic |
 | First-integrator loop phase margin | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met on the schematic |
 | Second-integrator loop phase margin | at least 55 | 78.715 | deg | slow_cold | 78.715 | 83.405 | met on the schematic |
-| Decision time for a 100 uV input of either sign | at most 20 |  | ns |  |  |  | not measured |
+| Decision time for a 100 uV input of either sign | at most 20 | 2.9094 | ns | slow_cold | 0.87525 | 2.9094 | met on the schematic |
 | Supply ramp to settled integrator common modes | at most 20 | 8.5449 | us | fast_hot | 5.0598 | 8.5449 | met on the schematic |
 | Least phase margin of the bias servo and gain-booster loops | at least 55 | 68.29 | deg | fast_hot | 68.29 | 71.699 | met |
-| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 |  | dB |  |  |  | not measured |
-| Decimated output shift from its value at nominal capacitances | at most 0.2 |  | % FS |  |  |  | not measured |
-| Model against transistors, decimated density | at most 1 |  | % FS |  |  |  | not measured |
+| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 | 105.21 | dB | fast_hot | 105.21 | 106.98 | met on the schematic |
+| Decimated output shift from its value at nominal capacitances | at most 0.2 | 0.0145 | % FS | fast_hot sample 2 | 0.0019 | 0.0145 | met on the schematic |
+| Model against transistors, decimated density | at most 1 | 0.0817 | % FS | fast_hot | 0.0353 | 0.0817 | met on the schematic |
 | Self-checking calibration bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Dynamic range in 1 kHz, stretch | at least 84 |  | dB |  |  |  | not measured (stretch) |
-| Target-node interference rejection, pair 1% apart | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.88 | ns | typical | 598.88 | 598.88 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.0983 | ns | typical | 0.0983 | 0.0983 | met |
+| Routing violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Dynamic range in 1 kHz, stretch | at least 84 | 105.21 | dB | fast_hot | 105.21 | 106.98 | met on the schematic (stretch) |
+| Target-node interference rejection, pair 1% apart | at least 60 | 37.13 | dB | typical | 37.13 | 37.13 | missed on the schematic (stretch) |
 
 The drawn integ1 is judged on its own in signoff/integ1.toml (DRC, LVS, extraction and the OTA1 rows on the extracted
 cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
@@ -75,6 +77,8 @@ cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
 |---|---|---|---|---|---|---|---|
 | First-integrator OTA DC gain, integ1 extracted | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met |
 | First-integrator loop phase margin, integ1 extracted | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met |
+
+The datasheet (doc/datasheet.rst) gives every row with its margin and source, and its curves, from the same run.
 
 ## 3 Calibration and zoom range
 
