@@ -125,14 +125,18 @@ def balance_density(time, bit, reset, plates, vdd, count):
     return charge / feedback
 
 
-def figure(text, name):
+def figure(text, name, where="run.log"):
+    """Last finite value printed as 'name = value' in a log."""
     found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
     if not found:
-        raise BadInput(f"run.log holds no {name}")
+        raise BadInput(f"{where} holds no {name}")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError:
-        raise BadInput(f"run.log: {name} = {found[-1]} is not a number") from None
+        raise BadInput(f"{where}: {name} = {found[-1]} is not a number") from None
+    if not np.isfinite(value):
+        raise BadInput(f"{where}: {name} is not finite")
+    return value
 
 
 def modulator(folder, vdd):

@@ -136,19 +136,6 @@ def compose(deck, header, netlist, params):
     return "\n".join([title, header, f".include {netlist}", *body, ""])
 
 
-def figure(text, name, where):
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise BadInput(f"{where}: no {name} printed")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BadInput(f"{where}: {name} = {found[-1]} is not a number") from None
-    if value != value or abs(value) == float("inf"):
-        raise BadInput(f"{where}: {name} is not finite")
-    return value
-
-
 def simulate(run, name, header, label, params=None):
     """One block deck in its own folder, returning the figures it must print."""
     folder = run["folder"] / "blocks" / f"{name}_{label}"
@@ -164,7 +151,7 @@ def simulate(run, name, header, label, params=None):
     text = (folder / "run.log").read_text(errors="replace")
     if status.returncode != 0:
         raise BadInput(f"{folder}/run.log: ngspice stopped with status {status.returncode}")
-    values = {key: figure(text, key, f"{folder}/run.log") for key in FIGURES.get(name, [])}
+    values = {key: density.figure(text, key, f"{folder}/run.log") for key in FIGURES.get(name, [])}
     print(f"{name} ({label}): " + ", ".join(f"{key} {value:.6g}" for key, value in values.items()), file=sys.stderr)
     return values, folder
 
@@ -173,7 +160,7 @@ def simulate(run, name, header, label, params=None):
 # Parameters
 # ------------------------------------------------------------------
 
-def parameters(run, figures, label, note):
+def parameters(run, figures, note):
     cap, drift, comparator = figures["capmatch"], figures["ota1_offset"], figures["comparator_offset"]
     ota1, noise, ota2 = figures["ota1"], figures["ota1_noise"], figures["ota2"]
     zoom = [[cap[f"zoom{bit}_{side}_pf"] for bit in range(ZOOM_BITS)] for side in "ab"]
@@ -235,7 +222,7 @@ def model_bench(run):
     if not sampled(run["header"]):
         figures = corner_parameters(run, run["header"], "corner", full=True)
         note = f"block runs at {run['corner']} with no mismatch draw"
-        params = write(run, "params.json", parameters(run, figures, "corner", note))
+        params = write(run, "params.json", parameters(run, figures, note))
         print(f"dr_db = {floatcdc.dynamic_range_db(params, seed=run['seed']):.2f}")
         return
 
@@ -245,8 +232,8 @@ def model_bench(run):
     figures = corner_parameters(run, run["header"], "sample", full=False)
     reference = {name: simulate(run, name, nominal_header(run["header"]), "nominal")[0] for name in DRAWN}
     note = "leakage and comparator delay not simulated in a mismatch sample and set to zero on both sides"
-    drawn = write(run, "params_sample.json", parameters(run, figures, "sample", "mismatch draw, " + note))
-    nominal = write(run, "params_nominal.json", parameters(run, {**figures, **reference}, "nominal",
+    drawn = write(run, "params_sample.json", parameters(run, figures, "mismatch draw, " + note))
+    nominal = write(run, "params_nominal.json", parameters(run, {**figures, **reference},
                                                            "no mismatch draw, " + note))
     shift = floatcdc.mismatch_shift_pct(drawn, nominal, [sensor(signal) for signal in SIGNALS_PF], CODE)
     print(f"mismatch_shift_pct = {shift:.4f}")
@@ -255,7 +242,7 @@ def model_bench(run):
 def agreement_bench(run):
     figures = corner_parameters(run, run["header"], "corner", full=True)
     note = f"block runs at {run['corner']} with no mismatch draw"
-    params = write(run, "params.json", parameters(run, figures, "corner", note))
+    params = write(run, "params.json", parameters(run, figures, note))
 
     # the whole converter on transistors, density from the C_int charge balance
     point = {"csig": f"{AGREEMENT_SIGNAL_PF}p", "cstand": f"{CSTAND_PF}p", "cpin": f"{CPIN_PF}p",
@@ -273,7 +260,7 @@ def agreement_bench(run):
 def interference_bench(run):
     figures = corner_parameters(run, run["header"], "corner", full=False)
     note = f"block runs at {run['corner']}, leakage and comparator delay not simulated"
-    params = write(run, "params.json", parameters(run, figures, "corner", note))
+    params = write(run, "params.json", parameters(run, figures, note))
     print(f"rejection_db = {floatcdc.interference_rejection_db(params, pair_mismatch=0.01, seed=run['seed']):.2f}")
 
 

@@ -99,13 +99,13 @@ def test_compose_fails_on_a_deck_without_control_or_end(tmp_path):
 
 def test_figure_takes_the_last_value_printed():
     text = "gm_ms = 1.0\nother = 2\ngm_ms = 1.25e+00\n"
-    assert bench.figure(text, "gm_ms", "log") == pytest.approx(1.25)
+    assert bench.density.figure(text, "gm_ms", "log") == pytest.approx(1.25)
 
 
 @pytest.mark.parametrize("text", ["", "gm_ms = \n", "gm_ms = abc\n", "gm_ms = nan\n", "gm_msx = 1\n"])
 def test_figure_fails_when_missing_or_garbled(text):
     with pytest.raises(BadInput):
-        bench.figure(text, "gm_ms", "log")
+        bench.density.figure(text, "gm_ms", "log")
 
 
 # ------------------------------------------------------------------
@@ -141,19 +141,19 @@ def run_at(tmp_path, header):
 def test_parameters_take_the_worse_gain_and_lower_crossing_in_either_order(tmp_path):
     run = run_at(tmp_path, SAMPLE_HEADER)
     figures = block_figures()
-    params = bench.parameters(run, figures, "sample", "test")
+    params = bench.parameters(run, figures, "test")
     assert params["ota1"]["gain_db"] == 74.0
     assert params["ota1"]["unity_mhz"] == 6.5
     assert params["ota2"]["unity_mhz"] == 11.0
     figures["ota1"].update(dc_gain_x1_pos_db=73.0, dc_gain_x1_neg_db=75.0, crossing_p1_mhz=9.8, crossing_p2_mhz=6.4)
-    params = bench.parameters(run, figures, "sample", "test")
+    params = bench.parameters(run, figures, "test")
     assert params["ota1"]["gain_db"] == 73.0
     assert params["ota1"]["unity_mhz"] == 6.4
 
 
 def test_parameters_keep_sides_apart_and_load_in_the_model(tmp_path):
     run = run_at(tmp_path, SAMPLE_HEADER)
-    params = bench.parameters(run, block_figures(), "sample", "test")
+    params = bench.parameters(run, block_figures(), "test")
     assert params["cfb_pf"] == [10.1, 9.9]
     assert params["zoom_pf"][0][3] == pytest.approx(1.6)
     assert params["zoom_pf"][1][3] == pytest.approx(1.616)
@@ -170,7 +170,7 @@ def test_a_sample_without_leakage_and_delay_runs_sets_them_to_zero(tmp_path):
     run = run_at(tmp_path, bench.nominal_header(SAMPLE_HEADER))
     figures = block_figures()
     del figures["leakage"], figures["comparator"]
-    params = bench.parameters(run, figures, "corner", "test")
+    params = bench.parameters(run, figures, "test")
     assert params["leak_fc"] == 0.0
     assert params["comparator"]["delay_ns"] == 0.0
     assert params["sample"] == 0
@@ -180,7 +180,7 @@ def test_a_missing_block_figure_fails(tmp_path):
     figures = block_figures()
     del figures["capmatch"]["cfb_b_pf"]
     with pytest.raises(KeyError):
-        bench.parameters(run_at(tmp_path, SAMPLE_HEADER), figures, "corner", "test")
+        bench.parameters(run_at(tmp_path, SAMPLE_HEADER), figures, "test")
 
 
 def test_outside_a_signoff_run_the_bench_stops(monkeypatch):
