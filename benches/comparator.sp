@@ -99,8 +99,6 @@ ABIN [bit] [dbit] comparator_in
 .csparam vdd=vdd
 .csparam ytarget=ytarget
 .csparam xdiff=xdiff
-* the converter decks loosen chgtol, which stops this deck at slow_cold
-.option chgtol=1e-14
 .tran 1n 6u
 
 .control

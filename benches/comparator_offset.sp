@@ -8,9 +8,6 @@ comparator_offset bench: input offset by successive approximation
 .include ../circuits/comparator.spice
 .option method=gear reltol=1e-4
 
-* the converter decks loosen chgtol, which stops this deck at a strobe
-.option chgtol=1e-14
-
 * ------------------------------------------------------------------
 * Supply, comparator current and VCM
 * ------------------------------------------------------------------
