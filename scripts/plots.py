@@ -81,16 +81,10 @@ def read_text(path):
 
 def read_figure(path, name):
     """Last 'name = number' line of a log."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", read_text(path))
-    if not found:
-        raise BadRun(f"{path}: no {name} printed")
     try:
-        value = float(found[-1])
-    except ValueError:
-        raise BadRun(f"{path}: {name} = {found[-1]} is not a number") from None
-    if not math.isfinite(value):
-        raise BadRun(f"{path}: {name} is not finite")
-    return value
+        return density.figure(read_text(path), name, str(path))
+    except BadInput as error:
+        raise BadRun(str(error)) from None
 
 
 def read_columns(path, count):
