@@ -9,9 +9,13 @@ module cal_sar (
     input  logic       bit_in,
     input  logic       force_en,
     input  logic [4:0] force_code,
+    input  logic       swaprnd,
     output logic [4:0] zoom,
     output logic       int_rst,
-    output logic       done
+    output logic       done,
+    output logic       swap_random,
+    output logic       swap_next,
+    output logic       swap_after
 );
 
     // Two of the 24 start-up cycles pass in the release synchronizer.
@@ -20,18 +24,29 @@ module cal_sar (
     localparam int STEP      = 28;
     localparam int THRESHOLD = 161;
 
-    logic [1:0] release_sync;
-    logic       run;
-    logic [5:0] count;
-    logic [4:0] code;
-    logic [4:0] trial;
-    logic       hold;
-    logic       locked;
-    logic [5:0] first;
-    logic [9:0] second;
-    logic       bit_high;
-    logic [5:0] first_next;
-    logic [9:0] second_next;
+    // swap order LFSR, x^15 + x^14 + 1 with the coefficient of x^i in bit i
+    localparam logic [15:0] LFSR_POLYNOMIAL = 16'hC001;
+    localparam logic [14:0] LFSR_SEED       = 15'h5A3C;
+
+    logic [1:0]  release_sync;
+    logic        run;
+    logic [5:0]  count;
+    logic [4:0]  code;
+    logic [4:0]  trial;
+    logic        hold;
+    logic        locked;
+    logic [5:0]  first;
+    logic [9:0]  second;
+    logic        bit_high;
+    logic [5:0]  first_next;
+    logic [9:0]  second_next;
+    logic [14:0] lfsr;
+    logic [14:0] lfsr_next;
+    logic        second_due;
+
+    // ------------------------------------------------------------------
+    // Zoom search
+    // ------------------------------------------------------------------
 
     // release synchronizer
     always_ff @(negedge clk or negedge rst_n) begin
@@ -105,6 +120,44 @@ module cal_sar (
             end
         end
     end
+
+    // ------------------------------------------------------------------
+    // Paired swap sequence
+    // ------------------------------------------------------------------
+
+    // The mode flop has no reset, so it loads SWAPRND at every edge in reset and holds after release.
+    always_ff @(negedge clk)
+        if (!rst_n)
+            swap_random <= swaprnd;
+
+    // A zero state reloads the seed, so the LFSR can never stick.
+    assign lfsr_next = (lfsr == '0) ? LFSR_SEED
+                                    : {lfsr[13:0], ^(lfsr & LFSR_POLYNOMIAL[15:1])};
+
+    // Reset leaves the pair (0, 1) in flight, so a new pair starts at the first edge after release.
+    // The sequence runs in both modes and under FORCE.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr       <= LFSR_SEED;
+            second_due <= 1'b0;
+            swap_next  <= 1'b0;
+            swap_after <= 1'b1;
+        end else begin
+            swap_next <= swap_after;
+            if (second_due) begin
+                swap_after <= !swap_after;
+                second_due <= 1'b0;
+            end else begin
+                swap_after <= lfsr[14];
+                lfsr       <= lfsr_next;
+                second_due <= 1'b1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------
 
     // Under FORCE the outputs follow the pins at once, so RSTN and FORCE must move between cycles.
     assign zoom    = force_en ? force_code : (code | trial);

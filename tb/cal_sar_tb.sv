@@ -15,6 +15,12 @@ module cal_sar_tb;
     localparam int  LOCK      = STARTUP + 5 * STEP;
     localparam int  RUN       = LOCK + 16;
 
+    // swap order, x^15 + x^14 + 1 from seed 5A3C
+    localparam logic [14:0] SEED        = 15'h5A3C;
+    localparam int          PERIOD      = 32767;
+    localparam int          LONGEST_RUN = 15;
+    localparam int          PAIRS       = 2 * PERIOD + 16;
+
     // what the bit line carries in reset cycles
     typedef enum {HELD, LOW, HIGH, UNKNOWN, FLOATING} reset_bit_t;
 
@@ -26,19 +32,49 @@ module cal_sar_tb;
     logic       bit_in = 1'bx;
     logic       force_en = 1'b0;
     logic [4:0] force_code = 5'd0;
+    logic       swaprnd = 1'b0;
     wire  [4:0] zoom;
     wire        int_rst;
     wire        done;
+    wire        swap_random;
+    wire        swap_next;
+    wire        swap_after;
+    wire  [4:0] forced_zoom;
+    wire        forced_int_rst;
+    wire        forced_done;
+    wire        forced_swap_random;
+    wire        forced_swap_next;
+    wire        forced_swap_after;
 
     cal_sar dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .bit_in     (bit_in),
-        .force_en   (force_en),
-        .force_code (force_code),
-        .zoom       (zoom),
-        .int_rst    (int_rst),
-        .done       (done)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .bit_in      (bit_in),
+        .force_en    (force_en),
+        .force_code  (force_code),
+        .swaprnd     (swaprnd),
+        .zoom        (zoom),
+        .int_rst     (int_rst),
+        .done        (done),
+        .swap_random (swap_random),
+        .swap_next   (swap_next),
+        .swap_after  (swap_after)
+    );
+
+    // A second instance is held in FORCE from power-up and takes the other swap mode.
+    cal_sar forced (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .bit_in      (bit_in),
+        .force_en    (1'b1),
+        .force_code  (force_code),
+        .swaprnd     (!swaprnd),
+        .zoom        (forced_zoom),
+        .int_rst     (forced_int_rst),
+        .done        (forced_done),
+        .swap_random (forced_swap_random),
+        .swap_next   (forced_swap_next),
+        .swap_after  (forced_swap_after)
     );
 
     int failures        = 0;
@@ -88,18 +124,163 @@ module cal_sar_tb;
             $display("miss: int_rst moved at %0t ns, inside a cycle", $realtime);
         end
 
+    // The swap outputs move only at the P2 falling edge or RSTN, and the mode only in reset.
+    always @(swap_next or swap_after or forced_swap_next or forced_swap_after)
+        if (watch && $realtime != last_fall && $realtime != last_pin) begin
+            stray_moves++;
+            $display("miss: swap outputs moved at %0t ns, inside a cycle", $realtime);
+        end
+
+    always @(swap_random or forced_swap_random)
+        if (watch && rst_n === 1'b1) begin
+            stray_moves++;
+            $display("miss: swap_random moved at %0t ns with RSTN high", $realtime);
+        end
+
+    // The mode flop has no reset, so it is known only from the first edge in reset.
+    bit mode_loaded = 1'b0;
+
     // Icarus returns 1 from $isunknown of a concatenation, so reduce instead.
-    function automatic bit unknown(input logic [6:0] value);
+    function automatic bit unknown(input logic [9:0] value);
         return (^value) === 1'bx;
     endfunction
 
-    always @(zoom or int_rst or done)
-        if (watch && unknown({zoom, int_rst, done})) begin
-            unknown_outputs++;
-            if (unknown_outputs <= 10)
-                $display("miss: unknown output at %0t ns: zoom %b int_rst %b done %b",
-                         $realtime, zoom, int_rst, done);
+    function automatic bit outputs_unknown();
+        return unknown({zoom, int_rst, done, swap_next, swap_after, mode_loaded ? swap_random : 1'b0})
+            || unknown({forced_zoom, forced_int_rst, forced_done, forced_swap_next, forced_swap_after,
+                        mode_loaded ? forced_swap_random : 1'b0});
+    endfunction
+
+    // Outputs are checked 1 ps after they move, once every delta of the step has settled.
+    always @(zoom or int_rst or done or swap_random or swap_next or swap_after or
+             forced_zoom or forced_int_rst or forced_done or forced_swap_random or
+             forced_swap_next or forced_swap_after)
+        if (watch)
+            fork
+                #0.001 if (outputs_unknown()) begin
+                    unknown_outputs++;
+                    if (unknown_outputs <= 10)
+                        $display("miss: unknown output at %0t ns: zoom %b int_rst %b done %b swap %b%b%b, forced %b %b %b swap %b%b%b",
+                                 $realtime, zoom, int_rst, done, swap_random, swap_next, swap_after,
+                                 forced_zoom, forced_int_rst, forced_done,
+                                 forced_swap_random, forced_swap_next, forced_swap_after);
+                end
+            join_none
+
+    // ------------------------------------------------------------------
+    // Swap sequence
+    // ------------------------------------------------------------------
+
+    // first state of each pair after release, from the recurrence of x^15 + x^14 + 1
+    bit order[PAIRS];
+
+    initial
+        for (int k = 0; k < PAIRS; k++)
+            order[k] = (k < 15) ? SEED[14 - k] : order[k - 14] ^ order[k - 15];
+
+    // state after edge j since release, j = 0 for an edge in reset
+    function automatic logic expected_state(input int j);
+        if (j < 2)
+            return j[0];
+        return order[j / 2 - 1] ^ j[0];
+    endfunction
+
+    int   swap_edge      = -1;
+    int   observed_pairs = 0;
+    logic observed[PAIRS];
+    bit   follow         = 1'b1;
+    int   swap_misses    = 0;
+    logic previous_next;
+    logic previous_after;
+
+    task automatic swap_miss(input string what);
+        errors++;
+        swap_misses++;
+        if (swap_misses <= 20)
+            $display("miss: %s at %0t ns, edge %0d after release: next %b after %b mode %b, forced %b %b %b",
+                     what, $realtime, swap_edge, swap_next, swap_after, swap_random,
+                     forced_swap_next, forced_swap_after, forced_swap_random);
+    endtask
+
+    // Outputs are checked 1 ns after each P2 falling edge.
+    always @(negedge clk) begin : swap_monitor
+        bit in_reset;
+        in_reset = (rst_n !== 1'b1);
+        #1;
+        if (in_reset) begin
+            mode_loaded = 1'b1;
+            swap_edge = 0;
+            observed_pairs = 0;
+            if (swap_next !== 1'b0 || swap_after !== 1'b1)
+                swap_miss("swap state in reset");
+            if (swap_random !== swaprnd || forced_swap_random !== !swaprnd)
+                swap_miss("mode not loaded in reset");
+        end else if (swap_edge >= 0) begin
+            swap_edge++;
+            if (swap_next !== previous_after)
+                swap_miss("swap_next differs from the previous swap_after");
+            if (swap_edge % 2 == 1 && swap_next !== !previous_next)
+                swap_miss("pair without one of each state");
+            if (swap_edge % 2 == 0 && swap_edge / 2 <= PAIRS) begin
+                observed[swap_edge / 2 - 1] = swap_next;
+                observed_pairs = swap_edge / 2;
+            end
+            if (follow) begin
+                if (swap_edge / 2 >= PAIRS)
+                    swap_miss("sequence beyond the reference");
+                else if (swap_next !== expected_state(swap_edge) || swap_after !== expected_state(swap_edge + 1))
+                    swap_miss($sformatf("sequence differs from the reference, expected %b %b",
+                                        expected_state(swap_edge), expected_state(swap_edge + 1)));
+            end
         end
+        if (watch && (forced_swap_next !== swap_next || forced_swap_after !== swap_after))
+            swap_miss("sequence differs under FORCE");
+        previous_next = swap_next;
+        previous_after = swap_after;
+    end
+
+    // Smallest shift that repeats the sequence, and its longest run of equal states
+    logic checked[PAIRS];
+
+    task automatic sequence_figures(input int pairs, output int period, output int longest);
+        int  run;
+        bit  repeats;
+        period = 0;
+        for (int shift = 1; shift <= pairs / 2 && period == 0; shift++) begin
+            repeats = 1'b1;
+            for (int k = 0; k + shift < pairs && repeats; k++)
+                if (checked[k] !== checked[k + shift])
+                    repeats = 1'b0;
+            if (repeats)
+                period = shift;
+        end
+        longest = 0;
+        run = 0;
+        for (int k = 0; k < pairs; k++) begin
+            if (checked[k] !== 1'b0 && checked[k] !== 1'b1) begin
+                longest = pairs;
+                return;
+            end
+            run = (k > 0 && checked[k] === checked[k - 1]) ? run + 1 : 1;
+            if (run > longest)
+                longest = run;
+        end
+    endtask
+
+    task automatic swap_mode_is(input string what, input logic want);
+        if (swap_random !== want || forced_swap_random !== !want) begin
+            errors++;
+            $display("miss: %s: swap_random %b, forced %b, expected %b", what, swap_random, forced_swap_random, want);
+        end
+    endtask
+
+    task automatic swap_reset_is(input string what);
+        if (swap_next !== 1'b0 || swap_after !== 1'b1 || forced_swap_next !== 1'b0 || forced_swap_after !== 1'b1) begin
+            errors++;
+            $display("miss: %s: swap_next %b swap_after %b, forced %b %b, expected 0 1",
+                     what, swap_next, swap_after, forced_swap_next, forced_swap_after);
+        end
+    endtask
 
     // ------------------------------------------------------------------
     // Loop model
@@ -158,7 +339,7 @@ module cal_sar_tb;
         seen_zoom    = zoom;
         seen_int_rst = int_rst;
         seen_done    = done;
-        if (watch && unknown({zoom, int_rst, done})) begin
+        if (watch && outputs_unknown()) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
                 $display("miss: unknown output at P1, %0t ns", $realtime);
@@ -253,6 +434,7 @@ module cal_sar_tb;
     task automatic hold_reset(input int cycles, input real cx);
         rst_n = 1'b0;
         expect_now("reset", force_en ? force_code : 5'd0, 1'b1, 1'b0);
+        swap_reset_is("reset");
         for (int c = 0; c < cycles; c++)
             cycle(cx, HELD);
     endtask
@@ -310,15 +492,20 @@ module cal_sar_tb;
 
     codes_t     kept;
     int         held_code;
+    int         zero_pair;
     reset_bit_t mode;
 
     initial begin
+
+        $timeformat(-9, 0, "", 0);
 
         // power-up from unknown registers
         #1 rst_n = 1'b0;
         watch = 1'b1;
         expect_now("power-up reset", 5'd0, 1'b1, 1'b0);
+        swap_reset_is("power-up reset");
         cycle(0.6, UNKNOWN);
+        swap_mode_is("power-up reset", 1'b0);
         verdict("power_up_reset");
 
         // standoffs with a 0.6 pF signal, and more sensors
@@ -433,18 +620,122 @@ module cal_sar_tb;
         repeat (STARTUP + 2 * STEP + 10) cycle(5.6, HELD);
         #300 rst_n = 1'b0;
         expect_now("reset inside a step", 5'd0, 1'b1, 1'b0);
+        swap_reset_is("reset inside a step");
         #699;
         hold_reset(2, 5.6);
         rst_n = 1'b1;
         calibrate(5.6, HELD, kept);
         #300 rst_n = 1'b0;
         expect_now("reset after lock", 5'd0, 1'b1, 1'b0);
+        swap_reset_is("reset after lock");
         #699;
         report("reset_in_run", 5.6, 1'b1);
 
-        // int_rst edges
+        // SWAPRND raised and lowered with RSTN high, taken at the next reset
+        swaprnd = 1'b0;
+        hold_reset(2, 3.1);
+        swap_mode_is("reset with SWAPRND low", 1'b0);
+        for (int i = 0; i < 2; i++) begin
+            rst_n = 1'b1;
+            repeat (3) cycle(3.1, HELD);
+            #300 swaprnd = !swaprnd;
+            #700;
+            repeat (6) cycle(3.1, HELD);
+            swap_mode_is("SWAPRND moved with RSTN high", !swaprnd);
+            hold_reset(1, 3.1);
+            swap_mode_is("first edge of the next reset", swaprnd);
+            hold_reset(1, 3.1);
+        end
+        rst_n = 1'b1;
+        repeat (8) cycle(3.1, HELD);
+        verdict("swap_mode");
+
+        // A zero LFSR state reloads the seed at the next pair.
+        hold_reset(2, 3.1);
+        rst_n = 1'b1;
+        repeat (7) cycle(3.1, HELD);
+        if (swap_edge % 2 != 0)
+            cycle(3.1, HELD);
+        zero_pair = swap_edge / 2;
+        follow = 1'b0;
+        #300;
+        force dut.lfsr = '0;
+        force forced.lfsr = '0;
+        #1;
+        release dut.lfsr;
+        release forced.lfsr;
+        #699;
+        repeat (80) cycle(3.1, HELD);
+        for (int k = zero_pair; k < zero_pair + 39; k++)
+            if (observed[k] !== ((k == zero_pair) ? 1'b0 : order[k - zero_pair - 1])) begin
+                errors++;
+                $display("miss: pair %0d after the zero state is %b, expected %b", k, observed[k],
+                         (k == zero_pair) ? 1'b0 : order[k - zero_pair - 1]);
+            end
+        hold_reset(2, 3.1);
+        follow = 1'b1;
+        verdict("swap_zero_state");
+
+        // The figures must reject a short period and a stuck sequence.
+        begin
+            int period;
+            int longest;
+
+            for (int k = 0; k < PAIRS; k++)
+                checked[k] = order[k];
+            sequence_figures(PAIRS, period, longest);
+            if (period != PERIOD || longest != LONGEST_RUN) begin
+                errors++;
+                $display("miss: reference order has period %0d and longest run %0d", period, longest);
+            end
+
+            for (int k = 0; k < PAIRS; k++)
+                checked[k] = order[k % (PERIOD / 7)];
+            sequence_figures(PAIRS, period, longest);
+            if (period != PERIOD / 7) begin
+                errors++;
+                $display("miss: order of period %0d measured as %0d", PERIOD / 7, period);
+            end
+
+            for (int k = 0; k < PAIRS; k++)
+                checked[k] = (k < 40000) ? order[k] : 1'b0;
+            sequence_figures(PAIRS, period, longest);
+            if (period == PERIOD || longest <= LONGEST_RUN) begin
+                errors++;
+                $display("miss: stuck order measured with period %0d and longest run %0d", period, longest);
+            end
+            verdict("swap_figures");
+
+            // two whole periods from release, FORCE low here and high in the second instance
+            swaprnd = 1'b1;
+            hold_reset(2, 3.1);
+            rst_n = 1'b1;
+            repeat (2 * (2 * PERIOD + 8)) cycle(3.1, HELD);
+            for (int k = 0; k < observed_pairs; k++)
+                checked[k] = observed[k];
+            sequence_figures(observed_pairs, period, longest);
+            if (observed_pairs < 2 * PERIOD) begin
+                errors++;
+                $display("miss: only %0d pairs observed", observed_pairs);
+            end
+            if (period != PERIOD) begin
+                errors++;
+                $display("miss: swap order period %0d pairs, expected %0d", period, PERIOD);
+            end
+            if (longest > LONGEST_RUN) begin
+                errors++;
+                $display("miss: swap order holds a run of %0d equal pairs", longest);
+            end
+            $display("case %-22s pairs %0d  period %0d  longest run %0d  %s", "swap_sequence",
+                     observed_pairs, period, longest, errors == 0 ? "pass" : "FAIL");
+            if (errors != 0)
+                failures++;
+            errors = 0;
+        end
+
+        // output edges
         errors = stray_moves;
-        verdict("int_rst_edges");
+        verdict("output_edges");
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
