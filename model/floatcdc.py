@@ -11,10 +11,11 @@ from .noise results of the OTA in ngspice, and their sampling and kT/C are
 added here."""
 
 import argparse
+import functools
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import NamedTuple
 
@@ -49,6 +50,14 @@ BAND_HZ           = 1e3
 FULL_SCALE_RMS    = 0.3536     # sine of peak-to-peak 1
 DC_BINS           = 3          # DC and the two bins of its Hann leakage
 DR_MU             = 0.375
+DR_CYCLES         = 2 ** 18
+DR_SWAPS          = ("periodic", "paired")
+DR_DENSITIES      = (0.02, 0.05, 0.1, 0.2, 0.25, 1 / 3, DR_MU, 0.5, 0.6, 2 / 3, 0.75, 0.8, 0.9)
+
+SWAPS             = ("periodic", "paired", "free")
+LFSR_BITS         = 15
+LFSR_SEED         = 0x5A3C
+LFSR_PERIOD       = 2 ** LFSR_BITS - 1
 
 SAR_STARTUP       = 24
 SAR_RESET         = 4
@@ -56,8 +65,12 @@ SAR_COUNTED       = 24
 SAR_THRESHOLD     = 161
 
 INTERFERENCE_V    = 0.2
-INTERFERENCE_HZ   = (50.0, 499.67e3, 500.21e3, 999.57e3, 1000.17e3)
-INTERFERENCE_RUN  = 100_000    # 10 Hz bins, every tone on a bin
+INTERFERENCE_RUN  = 200_000    # 5 Hz bins, every tone on a bin
+INTERFERENCE_HZ   = (50.0,
+                     499.67e3, 500.21e3,
+                     999.57e3, 1000.17e3,
+                     1019.62e3, 1020.29e3,
+                     1499.74e3, 1500.41e3)
 
 # ------------------------------------------------------------------
 # Parameters
@@ -263,6 +276,72 @@ def expected(params, cx_pf, code):
 
 
 # ------------------------------------------------------------------
+# Swap sequence
+# ------------------------------------------------------------------
+
+def lfsr_step(state):
+    """Next state of the logic's LFSR, x^15 + x^14 + 1, new bit shifted in at the bottom."""
+    if state == 0:
+        state = LFSR_SEED
+    feedback = (state >> 14 ^ state >> 13) & 1
+    return (state << 1 | feedback) & LFSR_PERIOD
+
+
+def lfsr_states(count, state=LFSR_SEED):
+    """`count` LFSR states from `state`, a zero state read as the seed."""
+    states = []
+    for _ in range(count):
+        state = state or LFSR_SEED
+        states.append(state)
+        state = lfsr_step(state)
+    return states
+
+
+@functools.lru_cache(maxsize=1)
+def _lfsr_signs():
+    """One period of the output bit lfsr[14] from the seed, as +1 (state A) and -1."""
+    bits = np.array(lfsr_states(LFSR_PERIOD), dtype=np.int64) >> 14
+    signs = 2 * bits - 1
+    signs.flags.writeable = False
+    return signs
+
+
+def logic_swap_states():
+    """Swap states of the logic after its release from reset, 1 for state A.
+
+    The first state closes the pair that began in reset, and every later
+    pair is (r, not r) with r the LFSR's output bit, one step a pair."""
+    yield 1
+    state = LFSR_SEED
+    while True:
+        bit = state >> 14 & 1
+        yield bit
+        yield 1 - bit
+        state = lfsr_step(state)
+
+
+def check_swap(swap):
+    if swap not in SWAPS:
+        raise BadInput(f"swap must be one of {', '.join(SWAPS)}, got {swap!r}")
+    return swap
+
+
+def swap_states(swap, cycles, start=0):
+    """Swap state c(n) of cycles start to start + cycles - 1, +1 for state A.
+
+    A paired sequence starts on a pair from the seed at cycle 0, and a free
+    one steps the LFSR every cycle."""
+    check_swap(swap)
+    position = start + np.arange(cycles)
+    alternate = 1 - 2 * (position % 2)
+    if swap == "periodic":
+        return alternate
+    if swap == "free":
+        return _lfsr_signs()[position % LFSR_PERIOD]
+    return _lfsr_signs()[position // 2 % LFSR_PERIOD] * alternate
+
+
+# ------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------
 
@@ -270,7 +349,7 @@ def expected(params, cx_pf, code):
 class State:
     a: float = 0.0
     b: float = 0.0
-    swap: int = 1
+    cycle: int = 0     # position in the swap sequence
     bit: int = 0
 
 
@@ -334,15 +413,14 @@ def _coefficients(params):
                 step2=INTEG2_GAIN * (1 - residual3), keep1=keep1, keep2=keep2, threshold=threshold)
 
 
-def _phase_charges(params, cx, codes, swap, draws, sources, target_step=None):
+def _phase_charges(params, cx, codes, chop, draws, sources, target_step=None):
     """Charge of P1 and P2 in each cycle, in units of Q_fb, after settling."""
     coefficients = _coefficients(params)
-    q_fb, c_sum = coefficients["q_fb"], coefficients["c_sum"]
+    q_fb = coefficients["q_fb"]
     cycles = len(codes)
-    chop = swap * (1 - 2 * (np.arange(cycles) % 2))
     zoom = np.array([zoom_pair(params, code) for code in range(2 ** ZOOM_BITS)])[codes]
 
-    # signal, leakage and OTA1 offset, the offset chopped once a cycle
+    # signal and leakage
     first = (mean(cx) - zoom.mean(axis=1)) / coefficients["cfb"]
     first = first + params.leak_fc * 1e-15 / q_fb
     second = np.zeros(cycles)
@@ -377,7 +455,7 @@ def _phase_charges(params, cx, codes, swap, draws, sources, target_step=None):
         flicker = white * math.sqrt(params.ota1.noise_flicker_corner_hz) * draws["flicker"]
         first = first + chop * flicker * (switched1 + switched2) / 2 / q_fb
 
-    # OTA1 offset, held by the switched capacitors and chopped once a cycle
+    # OTA1 offset, held by the switched capacitors and chopped by the swap
     first = first + chop * params.ota1.offset_mv * 1e-3 * (switched1 + switched2) / 2 / q_fb
 
     return first * coefficients["settle1"], second * coefficients["settle2"], coefficients
@@ -402,29 +480,32 @@ def _loop(first, second, held, coefficients, state):
         b = (b + step2 * a) * keep2
         bits[n] = bit
 
-    swap = state.swap if len(first) % 2 == 0 else -state.swap
-    return np.frombuffer(bytes(bits), dtype=np.uint8), State(a=a, b=b, swap=swap, bit=bit)
+    end = State(a=a, b=b, cycle=state.cycle + len(first), bit=bit)
+    return np.frombuffer(bytes(bits), dtype=np.uint8), end
 
 
-def _simulate(params, cx, codes, held, draws, sources, start, target_step=None):
+def _simulate(params, cx, codes, held, draws, sources, start, swap, target_step=None):
     start = start or State()
-    first, second, coefficients = _phase_charges(params, cx, codes, start.swap, draws, sources, target_step)
+    chop = swap_states(swap, len(codes), start.cycle)
+    first, second, coefficients = _phase_charges(params, cx, codes, chop, draws, sources, target_step)
     return _loop(first, second, held if held is not None else [False] * len(codes), coefficients, start)
 
 
-def run(params, cx_pf, code, cycles, seed, noise=True, start=None, target_step=None):
+def run(params, cx_pf, code, cycles, seed, noise=True, start=None, target_step=None, swap="periodic"):
     """Bits (0/1) of `cycles` cycles at one zoom code, and the final state."""
     cycles = _cycles(cycles)
     codes = np.full(cycles, check_code(code))
     sources = _sources(noise)
+    check_swap(swap)
     if target_step is not None and np.shape(target_step) != (cycles,):
         raise BadInput(f"target motion must hold one value for each of the {cycles} cycles")
-    return _simulate(params, sensor_pair(cx_pf), codes, None, _draws(cycles, seed), sources, start, target_step)
+    return _simulate(params, sensor_pair(cx_pf), codes, None, _draws(cycles, seed), sources, start, swap,
+                     target_step)
 
 
-def density(params, cx_pf, code, cycles=2 ** 16, seed=1, noise=True):
+def density(params, cx_pf, code, cycles=2 ** 16, seed=1, noise=True, swap="periodic"):
     """Mean of the sinc3 outputs (ratio 43) of one long run."""
-    bits, _ = run(params, cx_pf, code, _cycles(cycles, 3 * DECIMATION - 2), seed, noise)
+    bits, _ = run(params, cx_pf, code, _cycles(cycles, 3 * DECIMATION - 2), seed, noise, swap=swap)
     return float(sinc3(bits, DECIMATION).mean())
 
 
@@ -438,24 +519,26 @@ class Calibration(NamedTuple):
     done_cycle: int
 
 
-def calibrate(params, cx_pf, seed, noise=True):
+def calibrate(params, cx_pf, seed, noise=True, swap="periodic"):
     """Zoom code of the SAR, counted exactly as the calibration logic counts."""
     cx = sensor_pair(cx_pf)
     sources = _sources(noise)
+    check_swap(swap)
     step_cycles = SAR_RESET + SAR_COUNTED
     total = SAR_STARTUP + ZOOM_BITS * step_cycles
     draws = _draws(total, seed)
 
     # start-up in reset, two cycles of it in the release synchronizer
     window = {name: values[:SAR_STARTUP] for name, values in draws.items()}
-    _, state = _simulate(params, cx, np.zeros(SAR_STARTUP, dtype=int), [True] * SAR_STARTUP, window, sources, None)
+    _, state = _simulate(params, cx, np.zeros(SAR_STARTUP, dtype=int), [True] * SAR_STARTUP, window, sources, None,
+                         swap)
 
     code, totals, cycle = 0, [], SAR_STARTUP
     held = [True] * SAR_RESET + [False] * SAR_COUNTED
     for step in range(ZOOM_BITS):
         trial = code | (1 << (ZOOM_BITS - 1 - step))
         window = {name: values[cycle:cycle + step_cycles] for name, values in draws.items()}
-        bits, state = _simulate(params, cx, np.full(step_cycles, trial), held, window, sources, state)
+        bits, state = _simulate(params, cx, np.full(step_cycles, trial), held, window, sources, state, swap)
 
         # incremental second-order count
         first = second = 0
@@ -474,41 +557,99 @@ def calibrate(params, cx_pf, seed, noise=True):
 # Spectra
 # ------------------------------------------------------------------
 
-def _spectrum(bits):
-    levels = 2 * check_bits(bits) - 1
-    levels = levels - levels.mean()
+def _spectrum(levels):
     window = np.hanning(levels.size + 1)[:-1]
-    return np.fft.rfft(levels * window), window
+    return 2 * np.abs(np.fft.rfft(levels * window)) ** 2 / (levels.size * np.sum(window ** 2))
+
+
+def _band_top(size, band_hz):
+    top = int(band_hz * size / CLOCK_HZ)
+    if top < 4 * DC_BINS:
+        raise BadInput(f"{size} bits resolve the {band_hz:g} Hz band into only {top} bins")
+    return top
 
 
 def inband_sigma(bits, band_hz=BAND_HZ):
     """In-band rms of a bitstream, bins 0 to 2 left out and filled at the mean of the rest."""
-    spectrum, window = _spectrum(bits)
-    top = int(band_hz * window.size / CLOCK_HZ)
-    if top < 4 * DC_BINS:
-        raise BadInput(f"{window.size} bits resolve the {band_hz:g} Hz band into only {top} bins")
-    power = 2 * np.abs(spectrum[DC_BINS:top + 1]) ** 2 / (window.size * np.sum(window ** 2))
-    return math.sqrt(power.mean() * top)
+    levels = 2 * check_bits(bits) - 1
+    top = _band_top(levels.size, band_hz)
+    power = _spectrum(levels - levels.mean())
+    return math.sqrt(power[DC_BINS:top + 1].mean() * top)
 
 
-def tone_amplitudes(bits, lobe=2):
-    """Amplitude of a tone near each bin, from the power of the bins within its Hann main lobe."""
-    spectrum, window = _spectrum(bits)
-    power = 2 * np.abs(spectrum) ** 2 / (window.size * np.sum(window ** 2))
-    lobes = np.convolve(power, np.ones(2 * lobe + 1), mode="same")
-    return np.sqrt(2 * lobes)
+def inband_error(bits, reference, band_hz=BAND_HZ):
+    """In-band rms of the difference of two bitstreams, DC included, times √2.
+
+    A tone in the band reads as its amplitude."""
+    bits, reference = check_bits(bits), check_bits(reference)
+    if bits.size != reference.size:
+        raise BadInput(f"bitstreams of {bits.size} and {reference.size} bits can't be compared")
+    top = _band_top(bits.size, band_hz)
+    power = _spectrum(2 * (bits - reference))
+
+    # The DC bin is not doubled in a one-sided spectrum.
+    power[0] /= 2
+    return math.sqrt(2 * power[:top + 1].sum())
 
 
 # ------------------------------------------------------------------
-# Figures
+# Dynamic range
 # ------------------------------------------------------------------
 
-def dynamic_range_db(params, seed=1, cycles=2 ** 18, noise=True):
-    """DR = 20·log10(0.3536/sigma_n) at mu = 0.375, code 0."""
-    cx = DR_MU * mean(params.cfb_pf) + mean(zoom_pair(params, 0))
-    bits, _ = run(params, cx, 0, _cycles(cycles, 2 ** 14), seed, noise)
+class RangePoint(NamedTuple):
+    swap: str
+    density: float
+    dr_db: float
+
+
+def _with_offset(params, offset_mv):
+    if offset_mv is None:
+        return params
+    return replace(params, ota1=replace(params.ota1, offset_mv=_number(offset_mv, "OTA1 offset")))
+
+
+def range_bits(params, mu, swap="periodic", offset_mv=None, seed=1, cycles=DR_CYCLES, noise=True):
+    """Bitstream of a dynamic range run at one density, code 0, with the OTA1 offset of `params` or `offset_mv`."""
+    mu = _number(mu, "density")
+    if not -1 < mu < 1:
+        raise BadInput(f"density must lie between -1 and 1, got {mu!r}")
+    params = _with_offset(params, offset_mv)
+    cx = mu * mean(params.cfb_pf) + mean(zoom_pair(params, 0))
+    bits, _ = run(params, cx, 0, _cycles(cycles, 2 ** 14), seed, noise, swap=swap)
+    return bits
+
+
+def dynamic_range_at(params, mu, swap="periodic", offset_mv=None, seed=1, cycles=DR_CYCLES, noise=True):
+    """DR = 20·log10(0.3536/sigma_n) at one density."""
+    bits = range_bits(params, mu, swap, offset_mv, seed, cycles, noise)
     return 20 * math.log10(FULL_SCALE_RMS / inband_sigma(bits))
 
+
+def dynamic_range_table(params, offset_mv=None, seed=1, cycles=DR_CYCLES, noise=True, swaps=DR_SWAPS,
+                        densities=DR_DENSITIES):
+    """Dynamic range at every swap mode and density, one long run each with the same noise draws."""
+    if len(swaps) == 0 or len(densities) == 0:
+        raise BadInput("dynamic range needs at least one swap mode and one density")
+    return [RangePoint(check_swap(swap), _number(mu, "density"),
+                       dynamic_range_at(params, mu, swap, offset_mv, seed, cycles, noise))
+            for swap in swaps for mu in densities]
+
+
+def worst_point(points):
+    if len(points) == 0:
+        raise BadInput("no dynamic range points given")
+    return min(points, key=lambda point: point.dr_db)
+
+
+def dynamic_range_db(params, seed=1, cycles=DR_CYCLES, noise=True, offset_mv=None, swaps=DR_SWAPS,
+                     densities=DR_DENSITIES):
+    """Worst dynamic range of the table."""
+    return worst_point(dynamic_range_table(params, offset_mv, seed, cycles, noise, swaps, densities)).dr_db
+
+
+# ------------------------------------------------------------------
+# Mismatch shift
+# ------------------------------------------------------------------
 
 def mismatch_shift_pct(sampled, nominal, cx_list, code, cycles=2 ** 16):
     """Worst |density(sampled) − density(nominal)| over cx_list, in % FS."""
@@ -521,53 +662,69 @@ def mismatch_shift_pct(sampled, nominal, cx_list, code, cycles=2 ** 16):
     return 100 * max(shifts)
 
 
+# ------------------------------------------------------------------
+# Interference
+# ------------------------------------------------------------------
+
 class Tone(NamedTuple):
     frequency_hz: float
-    landing_hz: float
-    seen: float
+    alias_hz: float       # after sampling at the clock, 0 to half the clock
+    error: float          # in-band error of the pair, rms times √2
     rejection_db: float
 
 
 def interference_tones(params, cx_pf=None, pair_mismatch=0.01, seed=1, noise=True, cycles=INTERFERENCE_RUN,
-                       frequencies=INTERFERENCE_HZ, amplitude_v=INTERFERENCE_V):
-    """In-band response to a sine on the target node, one tone at a time."""
+                       frequencies=INTERFERENCE_HZ, amplitude_v=INTERFERENCE_V, swap="periodic"):
+    """Rejection of a sine on the target node, one tone at a time.
+
+    The error is the in-band difference between a run with the tone and the
+    same run without it, so the noise of both cancels. The reference is the
+    in-band amplitude that the tone gives through one electrode alone."""
     cycles = _cycles(cycles, 2 ** 14)
+    check_swap(swap)
     if not math.isfinite(pair_mismatch) or not 0 < pair_mismatch < 1:
         raise BadInput(f"pair mismatch must lie between 0 and 1, got {pair_mismatch!r}")
+    if len(frequencies) == 0:
+        raise BadInput("no interference tone given")
     if cx_pf is None:
         cx_pf = DR_MU * mean(params.cfb_pf) + mean(zoom_pair(params, 0))
     cx = mean(sensor_pair(cx_pf))
     pair = (cx * (1 + pair_mismatch / 2), cx * (1 - pair_mismatch / 2))
     single = amplitude_v * cx / (mean(params.cfb_pf) * params.vdd)
 
-    bin_hz = CLOCK_HZ / cycles
-    top = int(BAND_HZ / bin_hz)
+    quiet, _ = run(params, pair, 0, cycles, seed, noise, swap=swap)
     start = np.arange(cycles) * PERIOD_S
     tones = []
     for frequency in frequencies:
+        frequency = _number(frequency, "tone frequency")
+
         # target motion from the drive sample to the transfer sample
         omega = 2 * math.pi * frequency
         step = amplitude_v * (np.sin(omega * (start + TRANSFER_END_S))
                               - np.sin(omega * (start - PERIOD_S + DRIVE_END_S)))
-        bits, _ = run(params, pair, 0, cycles, seed, noise, target_step=step)
-        amplitudes = tone_amplitudes(bits)
+        bits, _ = run(params, pair, 0, cycles, seed, noise, target_step=step, swap=swap)
 
-        # sampled at the clock, then moved by half the clock by the swap
+        # A tone too weak to change any bit reads as an infinite rejection.
+        error = inband_error(bits, quiet)
+        rejection = 20 * math.log10(single / error) if error > 0 else math.inf
         alias = frequency % CLOCK_HZ
-        alias = min(alias, CLOCK_HZ - alias)
-        landing = abs(CLOCK_HZ / 2 - alias)
-        index = int(round(landing / bin_hz))
-        if DC_BINS + 2 <= index <= top:
-            seen = amplitudes[index]
-        else:
-            seen = amplitudes[DC_BINS + 2:top + 1].max()
-        tones.append(Tone(frequency, landing, float(seen), 20 * math.log10(single / seen)))
+        tones.append(Tone(frequency, min(alias, CLOCK_HZ - alias), error, rejection))
     return tones
 
 
-def interference_rejection_db(params, pair_mismatch=0.01, seed=1, **options):
-    return min(tone.rejection_db for tone in interference_tones(params, pair_mismatch=pair_mismatch, seed=seed,
-                                                                **options))
+def worst_tone(tones):
+    if len(tones) == 0:
+        raise BadInput("no interference tones given")
+    worst = min(tones, key=lambda tone: tone.rejection_db)
+    if not math.isfinite(worst.rejection_db):
+        raise BadInput("no tone changed a bit, so the rejection can't be read")
+    return worst
+
+
+def interference_rejection_db(params, swap="periodic", pair_mismatch=0.01, seed=1, **options):
+    """Worst rejection over the tone list with one swap mode."""
+    return worst_tone(interference_tones(params, pair_mismatch=pair_mismatch, seed=seed, swap=swap,
+                                         **options)).rejection_db
 
 
 # ------------------------------------------------------------------
@@ -597,10 +754,11 @@ def _parser():
     parser.add_argument("params", help="parameter file (JSON)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    dr = commands.add_parser("dr", help="dynamic range in 1 kHz")
-    dr.add_argument("--cycles", type=int, default=2 ** 18)
+    dr = commands.add_parser("dr", help="worst dynamic range in 1 kHz over the densities and swap modes")
+    dr.add_argument("--cycles", type=int, default=DR_CYCLES)
     dr.add_argument("--seed", type=int, default=1)
     dr.add_argument("--noise", default="all", help="all, none or a list of " + ",".join(NOISE_SOURCES))
+    dr.add_argument("--offset-mv", type=float, help="OTA1 offset in place of the file's")
 
     shift = commands.add_parser("shift", help="mismatch shift against a nominal parameter file")
     shift.add_argument("nominal")
@@ -613,15 +771,18 @@ def _parser():
     decimated.add_argument("--code", type=int, required=True)
     decimated.add_argument("--cycles", type=int, default=2 ** 16)
     decimated.add_argument("--seed", type=int, default=1)
+    decimated.add_argument("--swap", default="periodic", help="/".join(SWAPS))
 
     interference = commands.add_parser("interference", help="target-node interference rejection")
     interference.add_argument("--cx", type=_one_cx, help=cx_help)
     interference.add_argument("--mismatch", type=float, default=0.01)
     interference.add_argument("--seed", type=int, default=1)
+    interference.add_argument("--swap", default="periodic", help="/".join(SWAPS))
 
     calibration = commands.add_parser("calibrate", help="SAR calibration")
     calibration.add_argument("--cx", type=_one_cx, required=True, help=cx_help)
     calibration.add_argument("--seed", type=int, default=1)
+    calibration.add_argument("--swap", default="periodic", help="/".join(SWAPS))
     return parser
 
 
@@ -639,22 +800,29 @@ def main(argv):
         params = load_params(args.params)
         lines = []
         if args.command == "dr":
-            lines.append(f"dr_db = {dynamic_range_db(params, args.seed, args.cycles, _noise_option(args.noise)):.2f}")
+            points = dynamic_range_table(params, args.offset_mv, args.seed, args.cycles, _noise_option(args.noise))
+            for point in points:
+                lines.append(f"# {point.swap} swap, mu {point.density:.4f}: {point.dr_db:.2f} dB")
+            worst = worst_point(points)
+            lines.append(f"dr_db = {worst.dr_db:.2f}")
+            lines.append(f"dr_worst_density = {worst.density:.4f}")
         elif args.command == "shift":
             shift = mismatch_shift_pct(params, load_params(args.nominal), args.cx, args.code, args.cycles)
             lines.append(f"mismatch_shift_pct = {shift:.4f}")
         elif args.command == "density":
-            value = density(params, args.cx, args.code, args.cycles, args.seed)
+            value = density(params, args.cx, args.code, args.cycles, args.seed, swap=args.swap)
             lines.append(f"density = {value:.6f}")
             lines.append(f"expected = {expected(params, args.cx, args.code):.6f}")
         elif args.command == "interference":
-            tones = interference_tones(params, args.cx, args.mismatch, args.seed)
+            tones = interference_tones(params, args.cx, args.mismatch, args.seed, swap=args.swap)
             for tone in tones:
-                lines.append(f"# tone {tone.frequency_hz:.0f} Hz lands at {tone.landing_hz:.0f} Hz, "
-                             f"seen {tone.seen:.3e}, rejection {tone.rejection_db:.1f} dB")
-            lines.append(f"rejection_db = {min(tone.rejection_db for tone in tones):.2f}")
+                lines.append(f"# tone {tone.frequency_hz:.0f} Hz, alias {tone.alias_hz:.0f} Hz, "
+                             f"error {tone.error:.3e}, rejection {tone.rejection_db:.1f} dB")
+            worst = worst_tone(tones)
+            lines.append(f"rejection_db = {worst.rejection_db:.2f}")
+            lines.append(f"rejection_tone_hz = {worst.frequency_hz:.0f}")
         else:
-            result = calibrate(params, args.cx, args.seed)
+            result = calibrate(params, args.cx, args.seed, swap=args.swap)
             lines.append(f"code = {result.code}")
             lines.append("totals = " + " ".join(str(total) for total in result.totals))
             lines.append(f"done_cycle = {result.done_cycle}")

@@ -7,7 +7,7 @@ parameters they give to the run folder, and prints the model's figures.
 
     model_bench.py model         dr_db at the corner, or mismatch_shift_pct in a mismatch sample
     model_bench.py agreement     density_diff_pct, the model against the whole converter on transistors
-    model_bench.py interference  rejection_db with the sensor pair 1% apart
+    model_bench.py interference  rejection_db with the sensor pair 1% apart, paired and periodic swap
 """
 
 import json
@@ -53,6 +53,10 @@ FIGURES = {
 # the pairs and offsets that a mismatch sample draws
 DRAWN = ("capmatch", "ota1_offset", "comparator_offset")
 
+# seeds of signoff's mismatch samples, and the kit sections that it draws
+MISMATCH_SEEDS = range(1, 11)
+MISMATCH_SECTIONS = ("mos", "res", "cap", "hbt")
+
 # sensor as the modulator decks set it (pF), forced code
 CPIN_PF = 1.0
 CSTAND_PF = 2.0
@@ -96,6 +100,27 @@ def nominal_header(header):
 
 def sampled(header):
     return re.search(r"(?m)^\.lib\s+\S+\s+\S+_mismatch\s*$", header) is not None
+
+
+def sample_header(header, seed):
+    """A nominal header drawn as signoff draws mismatch sample `seed`."""
+    if sampled(header):
+        raise BadInput("the header already holds a mismatch draw")
+    sections = "|".join(MISMATCH_SECTIONS)
+    text, drawn = re.subn(rf"(?m)^(\.lib\s+\S+\s+(?:{sections})_\w+?)[ \t]*$", r"\1_mismatch", header)
+    if drawn == 0:
+        raise BadInput("the header loads no MOS, resistor, capacitor or HBT section to draw")
+    text, seeded = re.subn(r"(?m)^(\.option\s+seed=)\d+\b", rf"\g<1>{seed}", text)
+    if seeded != 1:
+        raise BadInput(f"the header must hold exactly one .option seed line, found {seeded}")
+    return text
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign."""
+    if len(offsets) == 0:
+        raise BadInput("no OTA1 offsets given")
+    return max(offsets, key=abs)
 
 
 # ------------------------------------------------------------------
@@ -218,12 +243,33 @@ def sensor(signal_pf):
 # Benches
 # ------------------------------------------------------------------
 
+def sample_offsets(run):
+    """OTA1 offset of every mismatch seed, simulated from the nominal header."""
+    offsets = []
+    for seed in MISMATCH_SEEDS:
+        values, _ = simulate(run, "ota1_offset", sample_header(run["header"], seed), f"seed{seed}")
+        offsets.append(values["ota1_offset_mv"])
+    return offsets
+
+
 def model_bench(run):
     if not sampled(run["header"]):
         figures = corner_parameters(run, run["header"], "corner", full=True)
         note = f"block runs at {run['corner']} with no mismatch draw"
         params = write(run, "params.json", parameters(run, figures, note))
-        print(f"dr_db = {floatcdc.dynamic_range_db(params, seed=run['seed']):.2f}")
+
+        # dynamic range with the OTA1 offset of the worst mismatch sample
+        offset = worst_offset(sample_offsets(run))
+        points = floatcdc.dynamic_range_table(params, offset_mv=offset, seed=run["seed"])
+        for point in points:
+            print(f"# {point.swap} swap, mu {point.density:.4f}: {point.dr_db:.2f} dB")
+        worst = floatcdc.worst_point(points)
+        print(f"# worst: {worst.swap} swap at mu {worst.density:.4f}")
+        print(f"dr_db = {worst.dr_db:.2f}")
+        for swap in floatcdc.DR_SWAPS:
+            print(f"dr_{swap}_db = {floatcdc.worst_point([point for point in points if point.swap == swap]).dr_db:.2f}")
+        print(f"dr_worst_density = {worst.density:.4f}")
+        print(f"worst_offset_mv = {offset:.4f}")
         return
 
     # A sample simulates the drawn pairs and offsets twice, with and without
@@ -261,7 +307,14 @@ def interference_bench(run):
     figures = corner_parameters(run, run["header"], "corner", full=False)
     note = f"block runs at {run['corner']}, leakage and comparator delay not simulated"
     params = write(run, "params.json", parameters(run, figures, note))
-    print(f"rejection_db = {floatcdc.interference_rejection_db(params, pair_mismatch=0.01, seed=run['seed']):.2f}")
+    for swap, name in (("paired", "rejection"), ("periodic", "rejection_periodic")):
+        tones = floatcdc.interference_tones(params, pair_mismatch=0.01, seed=run["seed"], swap=swap)
+        for tone in tones:
+            print(f"# {swap} swap, tone {tone.frequency_hz:.0f} Hz: error {tone.error:.3e}, "
+                  f"rejection {tone.rejection_db:.2f} dB")
+        worst = floatcdc.worst_tone(tones)
+        print(f"{name}_db = {worst.rejection_db:.2f}")
+        print(f"{name}_tone_hz = {worst.frequency_hz:.0f}")
 
 
 def main(argv):
