@@ -3,13 +3,14 @@ balance bench: first-integrator charge each cycle, forced zoom code, static sens
 * balance.sp  effective density from the C_int charge balance
 * ------------------------------------------------------------------
 
-.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=1p cycles=24
+.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=1p cycles=24 swaprnd=0
 .csparam code=code
 .csparam vdd=vdd
 .csparam cpin=cpin
 .csparam csig=csig
 .csparam cstand=cstand
 .csparam cycles=cycles
+.csparam swaprnd=swaprnd
 .include harness.spice
 
 * ------------------------------------------------------------------
@@ -43,6 +44,10 @@ RFC4 fc4s fc4 1k
 .control
 if (code < 0) | (code > 31) | (code ne floor(code))
   echo "Error: zoom code is outside 0 to 31"
+  quit 1
+end
+if (swaprnd ne 0) & (swaprnd ne 1)
+  echo "Error: swaprnd must be 0 or 1"
   quit 1
 end
 if (csig < 0) | (cstand < 0) | (cpin < 0)

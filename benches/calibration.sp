@@ -3,11 +3,12 @@ calibration bench: supply ramp, reset release, SAR search of the zoom code
 * calibration.sp  zoom code locked after power-up
 * ------------------------------------------------------------------
 
-.param vdd=1.2 csig=0.6p cstand=2.5p cpin=1p pch0=0
+.param vdd=1.2 csig=0.6p cstand=2.5p cpin=1p pch0=0 swaprnd=0
 .csparam csig=csig
 .csparam cstand=cstand
 .csparam vdd=vdd
 .csparam cpin=cpin
+.csparam swaprnd=swaprnd
 .include harness.spice
 
 * ------------------------------------------------------------------
@@ -34,6 +35,10 @@ RFC4 fc4 0 1k
 .tran 10n 172u 0 5n
 
 .control
+if (swaprnd ne 0) & (swaprnd ne 1)
+  echo "Error: swaprnd must be 0 or 1"
+  quit 1
+end
 if (csig < 0) | (cstand < 0) | (cpin < 0)
   echo "Error: a sensor or pin capacitance is negative"
   quit 1

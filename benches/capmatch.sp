@@ -34,7 +34,7 @@ VHI  his 0 {vdd}
 RLO  los lo 100
 RHI  his hi 100
 
-XZOOM sa sb lo lo lo lo lo lo hi lo hi lo hi lo hi lo hi vcm vdd 0 zoom
+XZOOM sa sb lo lo lo lo lo lo hi lo hi lo lo lo hi vcm vdd 0 zoom
 XCFB sa sb lo hi lo hi lo hi lo hi lo hi lo hi vcm vdd 0 cfb
 XINT1 sa sb outp outn outp outn hi lo hi lo hi lo hi lo hi lo hi vcm pb1 pb2 nb1 nb2 vdd 0 integ1
 

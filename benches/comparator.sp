@@ -40,12 +40,17 @@ RPCH pchs pch 100
 RRST rsts irst 100
 RHI  his  p2h 100
 RLO  p1l  0   100
+RSMD smode  0 100
+RSNX snext  0 100
+RSAF safter 0 100
 
-XPH  p1  p2  pl pch irst k1 k1b k2 k2b kl klb ca cab cb cbb rst rstb vdd 0 phases
+XPH  p1  p2  pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
++ phases
 
 * the C_fb block gets its own clocks with P2 held high and P1 low, so its
 * steered gates follow the bit at the strobe instead of waiting for P2
-XPHF p1l p2h pl pch irst f1 f1b f2 f2b fl flb fa fab fb fbb frst frstb vdd 0 phases
+XPHF p1l p2h pl pch irst smode snext safter f1 f1b f2 f2b fl flb fa fab fb fbb fna fnb frst frstb
++ vdd 0 phases
 
 * ------------------------------------------------------------------
 * Adder inputs
@@ -78,6 +83,11 @@ XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 * node of each stack floats. Without a start value there the operating
 * point fails at some corners
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
+
+* One latch of the swap-mode flip-flop holds at the operating point and
+* has no state of its own there, so it starts in the periodic mode that
+* SMODE gives
+.nodeset v(xph.xfm.ml)={vdd} v(xph.xfm.mh)={vdd} v(xphf.xfm.ml)={vdd} v(xphf.xfm.mh)={vdd}
 
 * summing nodes of the first integrator, held at VDD/2 by its OTA
 VSUM sums 0 {vdd/2}

@@ -2,8 +2,8 @@
 * harness.spice  converter bench surroundings shared by the decks
 * ------------------------------------------------------------------
 
-* The deck sets vdd, csig, cstand, cpin, pch0, and drives the nodes vdd,
-* rstn, force and fc0 to fc4.
+* The deck sets vdd, csig, cstand, cpin, pch0 and swaprnd, and drives the
+* nodes vdd, rstn, force and fc0 to fc4.
 
 .include ../circuits/floatcdc.spice
 
@@ -70,7 +70,7 @@ CPB elb 0 {cpin}
 * Converter and its pin loads
 * ------------------------------------------------------------------
 
-XDUT vdd 0 iref ela elb p1 p2 pl pch rstn force fc0 fc1 fc2 fc3 fc4
+XDUT vdd 0 iref ela elb p1 p2 pl pch swaprnd rstn force fc0 fc1 fc2 fc3 fc4
 + bit done code0 code1 code2 code3 code4 floatcdc
 CLB bit   0 2p
 CLD done  0 2p
@@ -79,6 +79,10 @@ CL1 code1 0 2p
 CL2 code2 0 2p
 CL3 code3 0 2p
 CL4 code4 0 2p
+
+* swap mode, static like the decks' other pins
+VSWR swrs 0 {vdd*swaprnd}
+RSWR swrs swaprnd 1k
 
 * ------------------------------------------------------------------
 * Replica capacitors at this corner

@@ -36,13 +36,17 @@ VP2  p2s  0 PWL(0 0 2000n 0 2001n {vdd} 3980n {vdd} 3981n 0 6000n 0 6001n {vdd})
 VPL  pls  0 0
 VPCH pchs 0 PWL(0 0 3990n 0 3991n {vdd})
 VRST rsts 0 0
-RP1  p1s  p1   100
-RP2  p2s  p2   100
-RPL  pls  pl   100
-RPCH pchs pch  100
-RRST rsts irst 100
+RP1  p1s  p1     100
+RP2  p2s  p2     100
+RPL  pls  pl     100
+RPCH pchs pch    100
+RRST rsts irst   100
+RSMD rsts smode  100
+RSNX rsts snext  100
+RSAF rsts safter 100
 
-XPH p1 p2 pl pch irst k1 k1b k2 k2b kl klb ca cab cb cbb rst rstb vdd 0 phases
+XPH p1 p2 pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
++ phases
 
 * zoom code and bit from the logic's buffers
 .param b0 = {code - 2*floor(code/2)}
@@ -80,8 +84,8 @@ CPB elb 0 1p
 * Blocks, each onto its own held copy of SA and SB
 * ------------------------------------------------------------------
 
-XSEN ela elb sa_sen sb_sen k1 k1b k2 k2b ca cab cb cbb vcm vdd 0 sensor
-XZOOM sa_zm sb_zm z0 z1 z2 z3 z4 k1 k1b k2 k2b ca cab cb cbb rst rstb vcm vdd 0 zoom
+XSEN ela elb sa_sen sb_sen k1 k1b k2 k2b na nb vcm vdd 0 sensor
+XZOOM sa_zm sb_zm z0 z1 z2 z3 z4 k1 k1b k2 k2b na nb rst rstb vcm vdd 0 zoom
 XCFB sa_fb sb_fb bitn bitb k1 k1b k2 k2b ca cab cb cbb rst rstb vcm vdd 0 cfb
 XINT1 sa_int sb_int outp outn outp outn cmrst k1 k1b k2 k2b ca cab cb cbb rst rstb vcm
 + pb1 pb2 nb1 nb2 vdd 0 integ1
@@ -105,6 +109,11 @@ RCMR cmrs cmrst 100
 
 * the drivers that are off leave their inner stack nodes floating
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
+
+* One latch of the swap-mode flip-flop holds at the operating point and
+* has no state of its own there, so it starts in the periodic mode that
+* SMODE gives
+.nodeset v(xph.xfm.ml)={vdd} v(xph.xfm.mh)={vdd}
 
 .csparam code=code
 .csparam bit=bit

@@ -3,12 +3,13 @@ modulator bench: forced zoom code, static sensor, 8 reset and 128 counted cycles
 * modulator.sp  density and power with a forced zoom code
 * ------------------------------------------------------------------
 
-.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=1p
+.param vdd=1.2 csig=3.3p cstand=2p code=10 pch0=0 cpin=1p swaprnd=0
 .csparam code=code
 .csparam vdd=vdd
 .csparam cpin=cpin
 .csparam csig=csig
 .csparam cstand=cstand
+.csparam swaprnd=swaprnd
 .include harness.spice
 
 * ------------------------------------------------------------------
@@ -44,6 +45,10 @@ RFC4 fc4s fc4 1k
 .control
 if (code < 0) | (code > 31) | (code ne floor(code))
   echo "Error: zoom code is outside 0 to 31"
+  quit 1
+end
+if (swaprnd ne 0) & (swaprnd ne 1)
+  echo "Error: swaprnd must be 0 or 1"
   quit 1
 end
 if (csig < 0) | (cstand < 0) | (cpin < 0)

@@ -38,8 +38,12 @@ RPL   pls  pl  100
 RP2   p2s  p2  100
 RPCH  pchs pch 100
 RIRST irst 0   100                                      $ integrators released, CMFB alone
+RSMD  smode  0 100                                      $ periodic swap
+RSNX  snext  0 100
+RSAF  safter 0 100
 
-XPH p1 p2 pl pch irst k1 k1b k2 k2b kl klb ca cab cb cbb rst rstb vdd 0 phases
+XPH p1 p2 pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
++ phases
 
 * ------------------------------------------------------------------
 * Integrators with their loads

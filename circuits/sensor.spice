@@ -4,20 +4,20 @@
 
 .include gates.spice
 
-.subckt sensor ELA ELB SA SB K1 K1B K2 K2B CA CAB CB CBB VCM VDD VSS
+.subckt sensor ELA ELB SA SB K1 K1B K2 K2B NA NB VCM VDD VSS
 
 * ------------------------------------------------------------------
 * Drive in P2
 * ------------------------------------------------------------------
 
-* polarity of the state after the PCH edge: ELA high when CB is high now
-XDEA CA ELA K2 K2B VDD VSS gates_tinv wn=10u wp=20u    $ 15 pF electrode in about 8 ns
-XDEB CB ELB K2 K2B VDD VSS gates_tinv wn=10u wp=20u
+* polarity of the state after the PCH edge: ELA high when NA is high
+XDEA NB ELA K2 K2B VDD VSS gates_tinv wn=10u wp=20u    $ 15 pF electrode in about 8 ns
+XDEB NA ELB K2 K2B VDD VSS gates_tinv wn=10u wp=20u
 
 * dummies driven opposite, with no capacitor, cancel the IP's own strays
 * on the electrode nodes (driver drains, switch junctions)
-XDDA CB DA K2 K2B VDD VSS gates_tinv wn=10u wp=20u
-XDDB CA DB K2 K2B VDD VSS gates_tinv wn=10u wp=20u
+XDDA NA DA K2 K2B VDD VSS gates_tinv wn=10u wp=20u
+XDDB NB DB K2 K2B VDD VSS gates_tinv wn=10u wp=20u
 
 * ------------------------------------------------------------------
 * Transfer in P1

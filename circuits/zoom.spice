@@ -30,7 +30,7 @@ XKB DB zsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Zoom pair
 * ------------------------------------------------------------------
 
-.subckt zoom SA SB Z0 Z1 Z2 Z3 Z4 K1 K1B K2 K2B CA CAB CB CBB RST RSTB VCM VDD VSS
+.subckt zoom SA SB Z0 Z1 Z2 Z3 Z4 K1 K1B K2 K2B NA NB RST RSTB VCM VDD VSS
 
 * select widths follow the bit's capacitance, so every bit settles with
 * about the same time constant
@@ -46,17 +46,17 @@ XRJ JZ VCM RST RSTB VDD VSS gates_tg w=1u      $ joint node to VCM during reset
 * Drive in P2, transfer in P1
 * ------------------------------------------------------------------
 
-* opposite to the electrodes: ZAC high when CA is high now
-XDA CB ZAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u     $ 6.2 pF in about 10 ns
-XDB CA ZBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+* opposite to the electrodes: ZAC high when NB is high
+XDA NA ZAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u     $ 6.2 pF in about 10 ns
+XDB NB ZBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
 XTA ZAC SA K1 K1B VCM VDD VSS gates_tsw w=20u        $ 6.2 pF, with the select gate in series
 XTB ZBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
 
 * dummies driven opposite, with the same driver, switch, select gates and
 * plates (in zoom_select) but no capacitor, cancel the strays of the common
 * nodes and of every selected bit plate
-XUA CA DAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
-XUB CB DBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+XUA NB DAC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
+XUB NA DBC K2 K2B VDD VSS gates_tinv wn=4u wp=8u
 XVA DAC SA K1 K1B VCM VDD VSS gates_tsw w=20u
 XVB DBC SB K1 K1B VCM VDD VSS gates_tsw w=20u
 
