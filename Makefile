@@ -4,7 +4,8 @@
 
 IVERILOG = iverilog -g2012 -Wall
 CONFIG   = signoff/thefloatcdc.toml
-CONFIGS  = signoff/integ1.toml signoff/thefloatcdc.toml
+CONFIGS  = signoff/thefloatcdc.toml signoff/pairs.toml signoff/integ1.toml
+JOBS    ?= $(shell nproc)
 
 all: build/cal_sar.vvp layout
 
@@ -40,14 +41,39 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# the pending list is printed whatever the verdict
+# The configurations run side by side, each with the same core limit, so
+# that the tail of one does not leave the cores idle. Each log is printed
+# whole once its run ends, and the pending list whatever the verdicts.
 check: test
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat build/check/$$name.log; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo: all
 	scripts/demo.sh
+
+# calibration between the locked standoffs, ten a corner, outside CI
+SWEEP_CORNERS    = slow_cold fast_hot
+SWEEP_STANDOFFS  = 0.25p,0.75p,1.25p,1.75p,2.25p,2.75p,3.25p,3.75p,4.25p,4.75p
+SWEEP_JOBS      ?= 5
+
+calibration-sweep: all
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) calibration --corner $$corner --at cstand=$(SWEEP_STANDOFFS) -j $(SWEEP_JOBS) \
+	    --out build/calibration_sweep/$$corner > build/calibration_sweep_$$corner.txt 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat build/calibration_sweep_*.txt; exit $$status
 
 # block benches at the four corner crossings, and leakage at fast_hot
 CROSSINGS        = slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
@@ -111,4 +137,5 @@ speed-pair: layout
 clean:
 	rm -rf build
 
-.PHONY: all logic flow gmid test signoff check demo crossings mismatch clean layout layout-gds ota1-devices speed-pair
+.PHONY: all logic flow gmid test signoff check demo crossings mismatch clean layout layout-gds ota1-devices speed-pair \
+        calibration-sweep

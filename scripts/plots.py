@@ -211,6 +211,8 @@ class Spectrum(NamedTuple):
     power_dbfs: np.ndarray
     bin_hz: float
     dr_db: float
+    density: float
+    swap: str
 
 
 def grouped(frequency, power, per_decade=GROUPS_A_DECADE):
@@ -238,27 +240,29 @@ def bit_power(bits):
 
 
 def model_spectrum(folder, cycles=MODEL_CYCLES, seed=MODEL_SEED):
-    """Bitstream PSD of the model at the dr_db operating point, from the bench's parameter file."""
+    """Bitstream PSD of the model at the worst point of its dynamic range table, from the bench's parameter file."""
     folder = Path(folder)
     try:
         params = floatcdc.load_params(folder / "params.json")
     except BadInput as error:
         raise BadRun(str(error)) from None
     recorded = read_figure(folder / "command.log", "dr_db")
+    offset_mv = read_figure(folder / "command.log", "worst_offset_mv")
 
-    cx = floatcdc.DR_MU * floatcdc.mean(params.cfb_pf) + floatcdc.mean(floatcdc.zoom_pair(params, 0))
-    bits, _ = floatcdc.run(params, cx, 0, cycles, seed)
-    dr_db = 20 * math.log10(floatcdc.FULL_SCALE_RMS / floatcdc.inband_sigma(bits))
-    if abs(dr_db - recorded) > DR_AGREE_DB:
-        raise BadRun(f"{folder}: the model gives dr_db = {dr_db:.2f}, the run recorded {recorded:.2f}, "
+    table = floatcdc.dynamic_range_table(params, offset_mv=offset_mv, seed=seed, cycles=cycles)
+    worst = floatcdc.worst_point(table)
+    if abs(worst.dr_db - recorded) > DR_AGREE_DB:
+        raise BadRun(f"{folder}: the model gives dr_db = {worst.dr_db:.2f}, the run recorded {recorded:.2f}, "
                      "so the model is not the one that the run used")
 
+    bits = floatcdc.range_bits(params, worst.density, worst.swap, offset_mv, seed, cycles)
     frequency, power = bit_power(bits)
 
     # bins 0 to 2 hold the Hann leakage of DC and are left out, as in dr_db
     start = floatcdc.DC_BINS
     centres, means = grouped(frequency[start:], power[start:])
-    return Spectrum(centres, 10 * np.log10(means / floatcdc.FULL_SCALE_RMS ** 2), frequency[1], recorded)
+    return Spectrum(centres, 10 * np.log10(means / floatcdc.FULL_SCALE_RMS ** 2), frequency[1], recorded,
+                    worst.density, worst.swap)
 
 
 def spectrum_figure(spectrum, run_name, corner=MODEL_CORNER):
@@ -268,7 +272,7 @@ def spectrum_figure(spectrum, run_name, corner=MODEL_CORNER):
     axes.axvspan(spectrum.frequency_hz[0], floatcdc.BAND_HZ, color="tab:orange", alpha=0.2, label="1 kHz band")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel(f"power in a {spectrum.bin_hz:.2f} Hz bin (dBFS)")
-    axes.set_title(f"Model bitstream, {corner}, mu = {floatcdc.DR_MU}, seed {MODEL_SEED}: "
+    axes.set_title(f"Model bitstream, {corner}, mu = {spectrum.density:.4g}, {spectrum.swap} swap, seed {MODEL_SEED}: "
                    f"dr_db = {spectrum.dr_db:.2f}", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(True, which="major", linewidth=0.3)

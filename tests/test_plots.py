@@ -197,14 +197,19 @@ def test_groups_keep_the_mean_power():
 def test_model_spectrum_agrees_with_the_recorded_figure(tmp_path):
     folder = place(tmp_path, {"params.json": "model_params_typical.json"})
     params = floatcdc.load_params(folder / "params.json")
-    recorded = floatcdc.dynamic_range_db(params, seed=1, cycles=2 ** 14)
-    (folder / "command.log").write_text(f"dr_db = {recorded:.2f}\n")
+    worst = floatcdc.worst_point(floatcdc.dynamic_range_table(params, offset_mv=0.6, seed=1, cycles=2 ** 14))
+    (folder / "command.log").write_text(f"dr_db = {worst.dr_db:.2f}\nworst_offset_mv = 0.6\n")
     spectrum = plots.model_spectrum(folder, cycles=2 ** 14)
-    assert spectrum.dr_db == pytest.approx(round(recorded, 2))
+    assert spectrum.dr_db == pytest.approx(round(worst.dr_db, 2))
+    assert (spectrum.density, spectrum.swap) == (worst.density, worst.swap)
     assert spectrum.bin_hz == pytest.approx(1e6 / 2 ** 14)
 
-    (folder / "command.log").write_text(f"dr_db = {recorded + 1:.2f}\n")
+    (folder / "command.log").write_text(f"dr_db = {worst.dr_db + 1:.2f}\nworst_offset_mv = 0.6\n")
     with pytest.raises(BadRun, match="not the one"):
+        plots.model_spectrum(folder, cycles=2 ** 14)
+
+    (folder / "command.log").write_text(f"dr_db = {worst.dr_db:.2f}\n")
+    with pytest.raises(BadRun, match="worst_offset_mv"):
         plots.model_spectrum(folder, cycles=2 ** 14)
 
 
