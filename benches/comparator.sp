@@ -9,7 +9,10 @@ comparator bench: adder at +-100 uV, strobe to the steered C_fb gate
 .include ../circuits/comparator.spice
 .include ../circuits/phases.spice
 .include ../circuits/cfb.spice
-.option method=gear reltol=1e-4
+* With the phases block's flip-flops in the deck, the operating point at
+* slow_cold diverged under the default sparse solver in every gmin and
+* source step; KLU finds it at once
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------
 * Supply, reference current and bias
