@@ -22,8 +22,10 @@ The bit density is
 
 where C_x is the capacitance of one electrode to the target, p is the fraction of ones in the bitstream, and full scale
 is 1. At power-up a successive-approximation search in the calibration logic sets the zoom code from the bitstream, and
-the code can also be forced at a pin. The two integration capacitors swap sides at every cycle boundary, which moves the
-OTA offset and flicker noise to half the clock. The first integrator is drawn in common centroid and simulated from its
+the code can also be forced at a pin. The two integration capacitors swap sides between cycles, which moves the OTA
+offset and flicker noise to high frequency. The swap either follows PCH (periodic) or, with SWAPRND high, takes the order
+within each pair of cycles from an LFSR in the logic (paired random swap), which keeps target-node interference near
+half the clock out of the band. The first integrator is drawn in common centroid and simulated from its
 extraction, and every other analog block from its schematic with estimated wire loads.
 
 The blocks and their connections are shown below.
@@ -82,7 +84,12 @@ The pins of the top cell ``floatcdc`` (circuits/floatcdc.spice) are listed in th
      - comparator strobe
    * - PCH
      - input
-     - capacitor swap state, toggled between cycles
+     - capacitor swap state, toggled between cycles; its edge times every change of the swap state and of the drive
+       polarity in both swap modes
+   * - SWAPRND
+     - input
+     - swap mode, low for the periodic swap that follows PCH, high for the paired random swap of the calibration
+       logic; read while RSTN is low and ignored while it is high
    * - RSTN
      - input
      - reset, active low; the calibration starts when it is released
@@ -102,7 +109,7 @@ The pins of the top cell ``floatcdc`` (circuits/floatcdc.spice) are listed in th
      - output
      - zoom code in use, forced or from the calibration
 
-The logic outputs drive transistor buffers before any switch. The logic reads RSTN, FORCE, FCODE[4:0] and P2 at VDD/2.
+The logic outputs drive transistor buffers before any switch. The logic reads RSTN, FORCE, FCODE[4:0], SWAPRND and P2 at VDD/2.
 
 3 Operating conditions
 ======================

@@ -11,8 +11,8 @@ thefloatcdc plan review
 
 The plan was read before design work by reviewers who had no part in it, working concrete cases by hand and with small
 loop models. Each fault below was shown with its failing case. The table gives the fix taken into the design and the
-test or run that covers it. Cases marked "second review" came from a later reading of the plan against the
-specification.
+test or run that covers it. Cases marked "second round" came from a later reading of the plan against the
+specification, and those marked "third round" from a reading of the modes added once the specification was built.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ specification.
      - P1 ends at 480 ns, PL rises at 482 ns, P2 starts at 505 ns, 15 ns budget from PL to the steered gate.
      - comparator bench, measured to the steered C_fb gate
    * - S1
-     - Second review. Stray capacitance on every driven outer plate transfers charge like its capacitor. At code 31 with
+     - Second round. Stray capacitance on every driven outer plate transfers charge like its capacitor. At code 31 with
        6 pF of signal and 5 pF of standoff, 40 fF a plate gives -1.6% FS.
      - major
      - Sensor and C_fb outer plates each have a dummy node with the same driver, switches and wire but no capacitor,
@@ -122,7 +122,7 @@ specification.
        fault is no catch.
      - major
      - The booster slip is planted in the layout script and caught by LVS in the integ1 configuration. The circuit
-       fault moves to integ2, a block that stays schematic, aimed at the startup row.
+       fault moved to integ2, aimed at the startup row, and then to the top netlist (R20).
      - faults check of both configurations
    * - R14
      - Second round. The ota1 bench probed devices by name, and the extracted integ1 renames them, so both OTA1 rows
@@ -153,3 +153,44 @@ specification.
      - Locked row loop_stability. Each booster output carries 75 fF of cap_cmim, which keeps its crossing below the
        folding-node pole.
      - loops bench at every corner in CI
+   * - R18
+     - Third round. A free random swap spreads the OTA1 offset charge (C_x + C_zoom + C_fb)·Vos flat over the half-clock
+       band, so 1.5 mV of offset leaves 79 dB of dynamic range, and a row taken from nominal block runs with almost no
+       offset never sees it.
+     - major
+     - The LFSR chooses only the order within each pair of cycles, so the offset cancels every two cycles. dynamic_range
+       is the worst over 13 densities from 0.02 to 0.9 (1/3, 1/2, 2/3 and 4/5 among them) in both swap modes, at the
+       largest OTA1 offset of the ten fixed-seed mismatch draws of the corner.
+     - model bench at every corner in CI (dr_db, dr_periodic_db, dr_paired_db, worst_offset_mv); model tests of a free
+       and a paired sequence at 1.5 mV (the free one loses more than 10 dB, the paired one less than 2 dB)
+   * - R19
+     - Third round. Tones near the clock reach the integrator with a target step of 2.0 of their amplitude, against
+       1.39 near half the clock, and a single-bin measure read the random swap 5 dB too well.
+     - major
+     - The rejection is one electrode's in-band amplitude over the in-band rms of the difference between runs with and
+       without the tone, times √2, the worst over tones within the band of 0, 500 kHz, 1 MHz, 1.02 MHz and 1.5 MHz.
+       The trim of the pair mismatch is planned for margin.
+     - interference bench at every corner in CI, rows interference_rejection (paired swap) and
+       interference_rejection_periodic; model tests with a hand-computed answer in both swap modes
+   * - R20
+     - Third round. Once integ2 and zoom are drawn, patches of their schematics no longer reach any deck, so both
+       planted circuit faults would pass unseen.
+     - major
+     - Both circuit faults patch the top netlist circuits/floatcdc.spice, which is never drawn: the zoom pair's
+       summing-node ports crossed (caught by density_typical), and code bits 1 and 2 crossed at the zoom pair (caught
+       by model_agreement, since the model's block runs never read the top netlist).
+     - faults check of signoff/thefloatcdc.toml in CI
+   * - R21
+     - Third round. With the configurations run one after another, the slowest run of each leaves most cores idle, and
+       CI does not fit 80 minutes.
+     - major
+     - ``make check`` runs the configurations side by side with one core limit, and the code-31 case is only the pairs
+       configuration's row.
+     - CI wall time and the CPU of each bench from report.json (CPU budget)
+   * - R22
+     - Third round. A filter that emits every R bits from its restart covers other bits than the model's words, and the
+       modulator deck's 128 bits hold no whole ratio-43 word.
+     - minor
+     - The decimator's phase is aligned so that a word ends on the 127th counted bit, and two words are dropped after
+       a restart.
+     - not built yet: the synthesisable decimator is still to come and stands in signoff/pending
