@@ -165,6 +165,22 @@ the entry says otherwise.
    the chgtol of 1e-13 that the configuration sets for the converter decks. The comparator deck now sets the default
    chgtol again, and its slow_cold run gives 2.91 ns.
 
+3.7 Calibration stopped at a strobe on the reset integrators
+   Calibration runs at standoffs between the locked values stopped with "Timestep too small" about 1.8 ns after PL
+   rose in a reset cycle and never asserted DONE. At slow_cold with 3.75 pF of standoff the run stopped at 11.484 us,
+   in cycle 11 of the 24 start-up reset cycles (tree of commit 7005767). With both integrators in reset the adder
+   output is a few microvolts, so the strobed latch started from its metastable point, and its regeneration from
+   there could not be followed. The decision was never used, because RST holds the bit latch. The strobe is now gated
+   by RST inside the comparator (KS is KL with RST low), so the latch stays in precharge through every reset cycle.
+   The same case then locked code 21 at mu = 0.0663 (tree of commit f5f5397). The gate adds 0.15 ns to the
+   comparator path at slow_cold (3.05 ns against 2.91 ns before).
+
+3.8 Comparator bench operating point with the swap flip-flops
+   Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
+   point at slow_cold. Every gmin and source step diverged, with every node at nan, although the same deck with the
+   earlier phases block converged. The deck now takes the KLU solver, which converges at once, and gives 3.05 ns at
+   slow_cold and 0.96 ns at fast_hot with no wrong decision (tree of commit 0f1e229).
+
 4 Logic
 =======
 
@@ -222,6 +238,12 @@ the entry says otherwise.
    slow_cold, tree of commit 7ded29a), rerun with the change, read every trial and gave an offset of 2.58 mV, and all
    ten slow_cold samples of the model bench then ran through.
 
+5.8 Demo that printed no density
+   `make demo` ran both decks and then ended with "demo: no density printed", because signoff sim prints the figures
+   of a run on one line and the script looked for a line that starts with the figure's name. The demo now reads its
+   figures with scripts/sim_figure.py, which is tested on recorded signoff output, and it says what each deck is and
+   about how long it takes before starting it.
+
 6 Model
 =======
 
@@ -233,3 +255,29 @@ the entry says otherwise.
    samples, and the differential charge is half the difference of the two sides in the units of the signal. With
    those corrections the design values give 106 dB, and the tests hold the white noise and kT/C against their
    equations.
+
+6.2 Dynamic-range curve against the new figure
+   The datasheet's spectrum script recomputed the model's figure at mu = 0.375 with the periodic swap, so it no longer
+   agreed with dr_db once that became the worst point of a table in both swap modes at the worst sample's offset. The
+   script now reads worst_offset_mv, takes the worst point of the same table and draws the bitstream there.
+
+7 Phases and swap
+=================
+
+7.1 Internal net names that equal the new ports
+   The first phases block named two internal NOR outputs na and nb. SPICE names are not case sensitive, so they joined
+   the new drive-polarity ports NA and NB. They are now nora and norb.
+
+7.2 Held latch flipped at a logic edge
+   With transmission gates as the mux of the double-edge flip-flops, a held latch was joined to the output node, and
+   in converter runs whose time step spanned the logic's edge it flipped. CA then moved at 992 ns in place of 1000 ns
+   and the swap margin fell to 2.3 ns. Smaller time steps showed that the flip was numerical. The mux is now made of
+   tri-state inverters, so no channel joins a storage node to the output, and the margin is 8.7 to 9.7 ns at the three
+   corners.
+
+7.3 Flip-flops without a start-up state
+   With symmetric latches the converter runs stopped with "Timestep too small" at about 0.78 us of the supply ramp.
+   Each latch is now skewed (a strong inverter pull-down and a strong keeper pull-up), so it powers up holding a high
+   input, which starts the mode periodic with CA and CB set by PCH while the supply ramps. The block decks that hold
+   the phases block at an operating point set the mode latches with a .nodeset, since without it the comparator deck
+   came up in the random mode and gave five wrong decisions.
