@@ -11,8 +11,9 @@ thefloatcdc CPU budget
 
 The modulator and calibration decks simulate the whole converter on transistors with the calibration logic
 co-simulated through d_cosim. About 85% of the CPU goes into device evaluation, so the cost of a cycle follows the
-number of Newton iterations, and most timepoints are spent on the phase edges. The settings below apply to every deck
-through the [spice] section of signoff/thefloatcdc.toml and the bench harness.
+number of Newton iterations, and most timepoints are spent on the phase edges. The settings below apply to the
+converter decks through the [spice] section of signoff/thefloatcdc.toml and the bench harness. The charge tolerance
+is set in the harness alone, so the block decks keep the default.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ through the [spice] section of signoff/thefloatcdc.toml and the bench harness.
      - 7, by ``set xtrtol=7``
      - ngspice lowers it to 1 whenever an XSPICE device is present
    * - chgtol
-     - 1e-13 C
+     - 1e-13 C, in benches/harness.spice
      - ten times the default, so the small charges of the logic gates no longer set the step on an edge
    * - largest step
      - 5 ns
