@@ -333,11 +333,37 @@ noise testbench holds the integ1 outputs at VDD/2, as the CMFB holds them, and r
 density is read at 300 kHz, and the flicker corner follows from the density at 100 Hz. The model then adds kT/C of the
 capacitors that are switched off the summing nodes at the end of each phase (sensor and zoom in P1, C_fb in P2), samples
 the OTA1 white noise over π/2 times its loop crossing frequency, and chops the OTA1 flicker noise and offset with the
-capacitor swap. sigma_n is the in-band rms of a bitstream of 2^18 cycles at mu = 0.375 with code 0 and seed 1, taken
-from a Hann-windowed spectrum with the three bins nearest DC left out.
+capacitor swap in the swap mode of the run. sigma_n is the in-band rms of a bitstream of 2^18 cycles with code 0 and
+seed 1, taken from a Hann-windowed spectrum with the three bins nearest DC left out.
 
-The dynamic range at each corner is the dynamic_range row of section 4, and the stretch row asks for 84 dB. The model
-spectrum at typical is shown in section 11.
+The figure is the worst over 13 densities from 0.02 to 0.9, among them 1/3, 1/2, 2/3 and 4/5 where idle tones sit,
+in both swap modes. The OTA1 offset in these runs is the largest of the ten fixed-seed mismatch draws of the OTA1
+offset testbench at that corner (worst_offset_mv), because the nominal block runs have almost none and a swap that
+did not cancel the offset would then go unseen. The dynamic range at each corner is the dynamic_range row of section
+4, and the stretch row asks for 84 dB. The model spectrum at the worst point at typical is shown in section 11.
+
+8.1 Swap modes and target-node interference
+---------------------------------------------
+
+The integration capacitors swap sides between cycles, timed by the PCH edge in both modes. With SWAPRND low the swap
+follows PCH and alternates every cycle. With SWAPRND high the calibration logic gives the state of each cycle from a
+15-bit maximal-length LFSR (x^15 + x^14 + 1, seed 5A3C hex, one step a pair of cycles). The LFSR chooses only the
+order within each pair of cycles, so every pair holds one cycle in each state and the OTA1 offset still cancels
+every two cycles. The logic gives the swap state of the next cycle and of the one after it, because the sensor and
+zoom pairs are driven in P2 with the state of the cycle that follows. The phases block captures both at the PCH edge.
+SWAPRND is read while RSTN is low, and a change while RSTN is high is ignored until the next reset.
+
+The swap and drive-polarity changes must keep at least 5 ns from the P2 falling and P1 rising edges at the switches.
+The swap_window testbench measures that margin in every cycle of a short converter run in the random mode.
+
+The pair mismatch turns target motion into differential charge with the sign of the swap state. With the periodic
+swap, interference near half the clock is therefore moved into the band, while the paired swap spreads it. The
+interference rejection is one electrode's in-band amplitude over the in-band rms of the error, times √2, with the
+pair 1% apart, the worst over tones within the band of 0, 500 kHz, 1 MHz, 1.02 MHz and 1.5 MHz. It comes from the
+model fed by the block runs at the corner. The rows interference_rejection (paired swap) and
+interference_rejection_periodic of section 4 give it at each corner. Near half the clock and near 1.5 MHz the
+paired swap gains about 24 dB over the periodic one, and its worst tone has no margin on the 60 dB stretch row, which
+the trim of the pair mismatch is meant to give.
 
 9 Crossings and mismatch
 ========================
