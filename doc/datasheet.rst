@@ -538,7 +538,8 @@ edge. They are made again from a run folder as
 .. figure:: plots/model_spectrum.png
 
    Bitstream power spectrum of the model at typical, with parameters from the model bench of the CI run of commit 4673e94 (fresh clone, 2026-12-22), 2^18
-   cycles at mu = 0.375 and seed 1. The 1 kHz band is shaded, and dr_db in the title is the figure of that bench.
+   cycles and seed 1, at the worst point of the dynamic range table (density and swap mode in the title) with the
+   worst sample's OTA1 offset. The 1 kHz band is shaded, and dr_db in the title is the figure of that bench.
 
 .. figure:: plots/calibration.png
 

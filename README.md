@@ -108,15 +108,25 @@ pF of standoff. One run outside CI at fast_hot with a 1.24 pF pin and 5 pF of st
 (`signoff sim signoff/thefloatcdc.toml calibration --corner fast_hot --at cpin=1.24p --at cstand=5p`, tree of commit
 79c9e44), close to the limit.
 
-## 4 Use
+## 4 Swap modes
 
-On a machine with the tools of section 5:
+The two integration capacitors swap sides between cycles, so the OTA1 offset and flicker noise leave the band. The pin
+SWAPRND selects the swap order. Low, the swap follows PCH and alternates every cycle. High, a 15-bit LFSR in the
+calibration logic (x^15 + x^14 + 1, seed 5A3C hex) chooses the order within each pair of cycles, so the offset still
+cancels every two cycles while target-node interference near half the clock is spread instead of being moved into the
+band. SWAPRND is read while RSTN is low. The swap and the electrode drive polarity change only at the PCH edge in both
+modes, and the swap_window row holds them at least 5 ns from the P2 and P1 edges at the switches.
+
+## 5 Use
+
+On a machine with the tools of section 6:
 
     make demo          # calibrate, then convert a 3.3 pF sensor with 2.5 pF of standoff at typical; prints the density
-    bash .ci/run       # installs the Python packages, builds, runs the tests and signs off both configurations
+    bash .ci/run       # installs the Python packages, builds, runs the tests and signs off the three configurations
 
 `make demo` runs the calibration bench and then the modulator bench with the locked code forced, and prints
-`locked_code`, `density` and `density_expected`. It takes about an hour of CPU. Other sensors are given as
+`locked_code`, `density`, `density_expected` and `density_error_pct`. It says what each deck is before it starts it, and
+takes about half an hour of one core. Other sensors are given as
 `CSIG=6p CSTAND=1p make demo`. Longer sweeps run outside CI and their results are recorded in doc/:
 
 | Target or command | What it runs | Record |
@@ -130,19 +140,21 @@ On a machine with the tools of section 5:
 | `python3 scripts/datasheet_table.py build/signoff/thefloatcdc --integ1 build/signoff/integ1 --run-name NAME` | the datasheet's specification table from a signoff run | doc/datasheet_table.rst |
 | `python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name NAME` | the datasheet's curves from a signoff run | doc/plots/ |
 | `make speed-pair` | the modulator and calibration decks at the strict and the CI simulator settings | doc/cpu_budget.rst |
+| `make calibration-sweep` | the calibration deck at ten standoffs between the locked ones, at slow_cold and fast_hot | doc/cpu_budget.rst |
 
-## 5 Sign-off and tools
+## 6 Sign-off and tools
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs every bench at the typical,
 slow_cold and fast_hot corners and holds each figure to the specification's limits in the locked files
-signoff/thefloatcdc.limits.toml and signoff/integ1.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+signoff/thefloatcdc.limits.toml, signoff/integ1.limits.toml and signoff/pairs.limits.toml. Only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
+prints. `make check` runs the three configurations side by side, each allowed every core.
 
 The tools used are listed below, with the versions the results were made with.
 
 | Tool | Version | Used for |
 |---|---|---|
-| signoff | 1.6c | sign-off of both configurations, extraction, DRC and LVS |
+| signoff | 1.6c | sign-off of the three configurations, extraction, DRC and LVS |
 | ngspice | 45 | every bench |
 | Icarus Verilog | 13.0 | the logic in d_cosim and its testbench |
 | Yosys | 0.69 | synthesis in the logic's OpenROAD flow |
@@ -153,7 +165,7 @@ The tools used are listed below, with the versions the results were made with.
 
 The Python packages come from PyPI and are installed by .ci/run.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Path | Contents |
 |---|---|
