@@ -20,10 +20,14 @@ OUT = ROOT / "doc" / "datasheet_table.rst"
 CONFIGURATIONS = {
     "thefloatcdc": ("the converter (signoff/thefloatcdc.toml, kind models)", ROOT / "signoff" / "thefloatcdc.limits.toml"),
     "integ1": ("the drawn first integrator (signoff/integ1.toml, kind analog)", ROOT / "signoff" / "integ1.limits.toml"),
+    "pairs": ("the sensor, C_fb and zoom pairs (signoff/pairs.toml, kind analog)", ROOT / "signoff" / "pairs.limits.toml"),
 }
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WIDTH  = 120
+
+# rows of the converter's own configuration, beyond the locked ones
+OWN_ROWS = {"thefloatcdc": ROOT / "signoff" / "thefloatcdc.toml"}
 
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlists"}
 
@@ -232,21 +236,25 @@ def document(run_name, tables):
     ]
     for configuration, path, items in tables:
         words, limits = CONFIGURATIONS[configuration]
+        files = shown_path(limits)
+        if configuration in OWN_ROWS:
+            files += f" and the own rows of {shown_path(OWN_ROWS[configuration])}"
         if path is None:
-            text = f"No run of {words} was given, so none of its rows in {shown_path(limits)} was measured."
+            text = f"No run of {words} was given, so none of its rows in {files} was measured."
         else:
-            text = (f"The rows of {words} are those of {shown_path(limits)}, with the values of the "
-                    f"{run_name} ({shown_path(path)}).")
+            text = f"The rows of {words} are those of {files}, with the values of the {run_name} ({shown_path(path)})."
         lines += [*textwrap.wrap(text, WIDTH), "", *list_table(items), ""]
     return "\n".join(lines)
 
 
-def build(run_name, run, integ1=None):
+def build(run_name, run, integ1=None, pairs=None):
     if not run_name.strip():
         raise BadTable("the run name is empty")
     tables = []
-    for configuration, folder in (("thefloatcdc", run), ("integ1", integ1)):
+    for configuration, folder in (("thefloatcdc", run), ("integ1", integ1), ("pairs", pairs)):
         rows = load_rows(CONFIGURATIONS[configuration][1])
+        if configuration in OWN_ROWS:
+            rows += load_rows(OWN_ROWS[configuration])
         if folder is None:
             tables.append((configuration, None, entries(rows, {})))
             continue
@@ -261,12 +269,13 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet_table.py", description="specification table of the datasheet")
     parser.add_argument("run", help="signoff run folder of signoff/thefloatcdc.toml, for example build/signoff/thefloatcdc")
     parser.add_argument("--integ1", help="signoff run folder of signoff/integ1.toml, for example build/signoff/integ1")
+    parser.add_argument("--pairs", help="signoff run folder of signoff/pairs.toml, for example build/signoff/pairs")
     parser.add_argument("--run-name", required=True, help='for example "CI run of commit abc1234"')
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
 
     try:
-        text = build(args.run_name, args.run, args.integ1)
+        text = build(args.run_name, args.run, args.integ1, args.pairs)
     except BadTable as error:
         print(f"datasheet_table.py: {error}", file=sys.stderr)
         return 1
