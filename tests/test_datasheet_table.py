@@ -168,6 +168,19 @@ def test_rows_of_a_configuration_not_run_are_printed(tmp_path):
     assert "   * - First-integrator OTA DC gain, integ1 extracted" in text.splitlines()
 
 
+def test_own_rows_and_the_pairs_configuration_are_printed(tmp_path):
+    run = run_folder(tmp_path / "thefloatcdc")
+    with open(run / "spec" / "values.csv", "a") as values:
+        values.write("swap_window,slow_cold,8.723,ns,schematic\n")
+    text = table.build("CI run of commit abc1234", run)
+    lines = text.splitlines()
+    for row in table.load_rows(table.OWN_ROWS["thefloatcdc"]):
+        assert f"   * - {row.about}" in lines
+    assert "     - 8.723 ns" in lines
+    assert "and the own rows of signoff/thefloatcdc.toml" in " ".join(lines)
+    assert "No run of the sensor, C_fb and zoom pairs" in text
+
+
 def test_missing_or_garbled_run_writes_nothing(tmp_path, capsys):
     out = tmp_path / "table.rst"
     assert table.main([str(tmp_path / "none"), "--run-name", "test run", "--out", str(out)]) == 1
