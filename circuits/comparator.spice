@@ -7,6 +7,11 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends comparator_inv
 
+.subckt comparator_tg A B G GB VDD VSS w=0.5u
+XMN A G  B VSS sg13_lv_nmos w={w} l=0.13u
+XMP A GB B VDD sg13_lv_pmos w={w} l=0.13u
+.ends comparator_tg
+
 .subckt comparator_nor2 A B Y VDD VSS wn=0.5u wp=2u
 XMPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u
@@ -23,7 +28,7 @@ XMNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends comparator_nor3
 
-* KL and RSTB are not used inside and only complete the phase bus
+* RSTB is not used inside and only completes the phase bus
 .subckt comparator YP YN KL KLB RST RSTB BIT BITB ICMP VDD VSS
 
 * ------------------------------------------------------------------
@@ -63,8 +68,14 @@ XM2F A2P A2N VDD VDD sg13_lv_pmos w=1.6u l=0.5u
 * No strobe while RST holds the bit. With both integrators in reset the
 * latch input is a few uV, so it stayed near its metastable point for the
 * whole strobe, and the converter runs stopped there with "Timestep too
-* small"; the bit is held under RST, so the decision was never used
-XGK KLB RST KS VDD VSS comparator_nor2 wn=2u wp=8u    $ tail and precharge gates, about 40 fF
+* small"; the bit is held under RST, so the decision was never used.
+* RST is taken only while KL is low (RSTL), because under FORCE it falls
+* with the RSTN pin, inside a strobe, and a strobe started there met the
+* same null input
+XRT RST  RSTL KLB KL VDD VSS comparator_tg w=1u       $ open while KL is low, overrides the keeper
+XRI RSTL RSTLB VDD VSS comparator_inv wn=0.5u wp=1u
+XRK RSTLB RSTL VDD VSS comparator_inv wn=0.3u wp=0.3u $ keeper, weaker than the gate
+XGK KLB RSTL KS VDD VSS comparator_nor2 wn=2u wp=8u   $ tail and precharge gates, about 40 fF
 
 * ------------------------------------------------------------------
 * Strobed latch

@@ -172,8 +172,13 @@ the entry says otherwise.
    output is a few microvolts, so the strobed latch started from its metastable point, and its regeneration from
    there could not be followed. The decision was never used, because RST holds the bit latch. The strobe is now gated
    by RST inside the comparator (KS is KL with RST low), so the latch stays in precharge through every reset cycle.
-   The same case then locked code 21 at mu = 0.0663 (tree of commit f5f5397). The gate adds 0.15 ns to the
-   comparator path at slow_cold (3.05 ns against 2.91 ns before).
+   The same case then locked code 21 at mu = 0.0663 (tree of commit f5f5397). Under FORCE, though, RST falls with the
+   RSTN pin, and the modulator deck releases RSTN at 7.5 us, inside the strobe of cycle 7. The gated strobe then began
+   at 7.5 us on the just-released integrators' null input, and the slow_cold modulator run at code 0 with 6 pF of
+   signal stopped there (7.504 us, tree of commit 6da7850). RST now reaches the gate through a latch that is open only
+   while KL is low, so a strobe can start only at a KL edge. The generated deck of that run, rerun with the mended
+   comparator, went through 12 us. The gate and latch add 0.19 ns to the comparator path at slow_cold (3.10 ns
+   against 2.91 ns before).
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
