@@ -290,3 +290,131 @@ the table below.
 A converter cycle at slow_cold therefore cost 6.8 s in this run, against 12 to 13 s in the CI runs of commits 3e1e6f0
 and 0f5dd61 on the same settings. The 6 s budget a cycle at slow_cold is still missed by about 13%.
 
+6 Calibration between the locked standoffs
+===========================================
+
+Calibration runs at standoffs between the locked values once stopped with "Timestep too small" about 1.8 ns after PL
+rose in reset cycles, where the comparator was strobed on the null input of the reset integrators. The comparator
+now takes no strobe while RST holds the bit (doc/failures.rst, section 3.7). ``make calibration-sweep`` then ran the
+calibration deck with 0.6 pF of signal at ten standoffs between the locked ones, at slow_cold and fast_hot, four runs
+of each corner at once (tree of commit 132c0e2, eight simulations on eight cores, about 37 minutes a run). The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 30 26
+
+   * - Corner
+     - Standoff
+     - Locked code
+     - Lock time after RSTN (us)
+     - Minimum sensor's density
+   * - slow_cold
+     - 0.25 pF
+     - 5
+     - 163.99
+     - 0.0681
+   * - slow_cold
+     - 0.75 pF
+     - 7
+     - 163.99
+     - 0.0736
+   * - slow_cold
+     - 1.25 pF
+     - 10
+     - 163.99
+     - 0.0590
+   * - slow_cold
+     - 1.75 pF
+     - 12
+     - 163.99
+     - 0.0645
+   * - slow_cold
+     - 2.25 pF
+     - none
+     - stopped at 146.484 us
+     - none
+   * - slow_cold
+     - 2.75 pF
+     - none
+     - stopped at 64.484 us
+     - none
+   * - slow_cold
+     - 3.25 pF
+     - 19
+     - 163.99
+     - 0.0609
+   * - slow_cold
+     - 3.75 pF
+     - 21
+     - 163.99
+     - 0.0663
+   * - slow_cold
+     - 4.25 pF
+     - none
+     - stopped at 79.484 us
+     - none
+   * - slow_cold
+     - 4.75 pF
+     - none
+     - stopped at 157.484 us
+     - none
+   * - fast_hot
+     - 0.25 pF
+     - 6
+     - 163.99
+     - 0.0851
+   * - fast_hot
+     - 0.75 pF
+     - 9
+     - 163.99
+     - 0.0805
+   * - fast_hot
+     - 1.25 pF
+     - 12
+     - 163.99
+     - 0.0759
+   * - fast_hot
+     - 1.75 pF
+     - 15
+     - 163.99
+     - 0.0714
+   * - fast_hot
+     - 2.25 pF
+     - 17
+     - 163.99
+     - 0.0868
+   * - fast_hot
+     - 2.75 pF
+     - 20
+     - 163.99
+     - 0.0822
+   * - fast_hot
+     - 3.25 pF
+     - 23
+     - 163.99
+     - 0.0776
+   * - fast_hot
+     - 3.75 pF
+     - 26
+     - 163.99
+     - 0.0731
+   * - fast_hot
+     - 4.25 pF
+     - 28
+     - 163.99
+     - 0.0885
+   * - fast_hot
+     - 4.75 pF
+     - 31
+     - 163.99
+     - 0.0839
+
+Every fast_hot run reached DONE at 163.99 us with its density between 0.071 and 0.089, and so did six slow_cold runs
+(0.059 to 0.074). Four slow_cold runs stopped with "Timestep too small" 2 ns after PL rose, each in a counted cycle
+of a SAR step and not in a reset cycle (cycle 64, the 7th counted cycle of step 2, cycle 79, cycle 146 and cycle
+157). So the strobe gate removed the stops on the reset integrators, but the latch can still stop the simulation when
+it regenerates from a small input in normal operation at slow_cold. The requirement that every run reaches DONE is
+therefore missed, and the item stands in signoff/pending as calibration_convergence. The later change of the strobe
+gate (RST taken only while KL is low, commit d505a2c) acts only when RST falls inside a strobe, which the calibration
+deck never does, because the logic moves int_rst at P2 falling.
