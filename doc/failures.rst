@@ -179,6 +179,10 @@ the entry says otherwise.
    while KL is low, so a strobe can start only at a KL edge. The generated deck of that run, rerun with the mended
    comparator, went through 12 us. The gate and latch add 0.19 ns to the comparator path at slow_cold (3.10 ns
    against 2.91 ns before).
+   The calibration sweep at ten standoffs then showed that the gate is not the whole cure. Four of the ten slow_cold
+   runs still stopped 2 ns after PL rose, in counted cycles of a SAR step, where the comparator input is small but
+   not held at zero (CPU budget, section 6). The latch's regeneration from a small input at slow_cold remains to be
+   mended, and the item is open in signoff/pending.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
