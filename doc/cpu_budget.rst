@@ -294,8 +294,9 @@ and 0f5dd61 on the same settings. The 6 s budget a cycle at slow_cold is still m
 ===========================================
 
 Calibration runs at standoffs between the locked values once stopped with "Timestep too small" about 1.8 ns after PL
-rose in reset cycles, where the comparator was strobed on the null input of the reset integrators. The comparator
-now takes no strobe while RST holds the bit (doc/failures.rst, section 3.7). ``make calibration-sweep`` then ran the
+rose in reset cycles, where the comparator was strobed on the null input of the reset integrators. A first mend
+took no strobe while RST held the bit (commit f5f5397, since taken out again, doc/failures.rst, section 3.7).
+``make calibration-sweep`` then ran the
 calibration deck with 0.6 pF of signal at ten standoffs between the locked ones, at slow_cold and fast_hot, four runs
 of each corner at once (tree of commit 132c0e2, eight simulations on eight cores, about 37 minutes a run). The
 results are listed below.
@@ -413,8 +414,8 @@ results are listed below.
 Every fast_hot run reached DONE at 163.99 us with its density between 0.071 and 0.089, and so did six slow_cold runs
 (0.059 to 0.074). Four slow_cold runs stopped with "Timestep too small" 2 ns after PL rose, each in a counted cycle
 of a SAR step and not in a reset cycle (cycle 64, the 7th counted cycle of step 2, cycle 79, cycle 146 and cycle
-157). So the strobe gate removed the stops on the reset integrators, but the latch can still stop the simulation when
-it regenerates from a small input in normal operation at slow_cold. The requirement that every run reaches DONE is
-therefore missed, and the item stands in signoff/pending as calibration_convergence. The later change of the strobe
-gate (RST taken only while KL is low, commit d505a2c) acts only when RST falls inside a strobe, which the calibration
-deck never does, because the logic moves int_rst at P2 falling.
+157). So the strobe gate removed the stops on the reset integrators, but the latch still stopped the simulation when
+it regenerated from a small input in normal operation at slow_cold. The requirement that every run reaches DONE is
+missed, and the item stands in signoff/pending as calibration_convergence. A second gate (commit d505a2c) stopped
+the typical calibration runs of its CI run during the supply ramp, so the comparator is back to its landed form, and
+no sweep has been run on that form with the swap circuits.

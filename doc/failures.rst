@@ -169,20 +169,20 @@ the entry says otherwise.
    Calibration runs at standoffs between the locked values stopped with "Timestep too small" about 1.8 ns after PL
    rose in a reset cycle and never asserted DONE. At slow_cold with 3.75 pF of standoff the run stopped at 11.484 us,
    in cycle 11 of the 24 start-up reset cycles (tree of commit 7005767). With both integrators in reset the adder
-   output is a few microvolts, so the strobed latch started from its metastable point, and its regeneration from
-   there could not be followed. The decision was never used, because RST holds the bit latch. The strobe is now gated
-   by RST inside the comparator (KS is KL with RST low), so the latch stays in precharge through every reset cycle.
-   The same case then locked code 21 at mu = 0.0663 (tree of commit f5f5397). Under FORCE, though, RST falls with the
-   RSTN pin, and the modulator deck releases RSTN at 7.5 us, inside the strobe of cycle 7. The gated strobe then began
-   at 7.5 us on the just-released integrators' null input, and the slow_cold modulator run at code 0 with 6 pF of
-   signal stopped there (7.504 us, tree of commit 6da7850). RST now reaches the gate through a latch that is open only
-   while KL is low, so a strobe can start only at a KL edge. The generated deck of that run, rerun with the mended
-   comparator, went through 12 us. The gate and latch add 0.19 ns to the comparator path at slow_cold (3.10 ns
-   against 2.91 ns before).
-   The calibration sweep at ten standoffs then showed that the gate is not the whole cure. Four of the ten slow_cold
-   runs still stopped 2 ns after PL rose, in counted cycles of a SAR step, where the comparator input is small but
-   not held at zero (CPU budget, section 6). The latch's regeneration from a small input at slow_cold remains to be
-   mended, and the item is open in signoff/pending.
+   output is a few microvolts, so the strobed latch started from its metastable point. The decision was never used,
+   because RST holds the bit latch.
+
+   Two mends were tried and both were taken out again. First the strobe was gated by RST with a NOR2 inside the
+   comparator (commit f5f5397). The same case then locked code 21 at mu = 0.0663, but the calibration sweep on that
+   tree stopped four of ten slow_cold runs 2 ns after PL rose in counted cycles of a SAR step (CPU budget, section 6),
+   and a slow_cold modulator run at code 0 stopped at 7.504 us, where RSTN is released inside a strobe under FORCE.
+   Second, RST reached the gate through a latch that was open only while KL was low (commit d505a2c). The generated
+   deck of the code-0 run then went through 12 us, but in the CI run of that commit all three typical calibration
+   runs stopped at 0.863 us, during the supply ramp, and both fast_hot modulator runs stopped 2 ns after PL in counted
+   cycles (103.483 us and 113.483 us), where the landed comparator had run through in every earlier CI run. The
+   comparator is therefore back to its landed form, and the stops at a strobe with a small input remain open in
+   signoff/pending (calibration_convergence). The cause looks like the latch's regeneration from a small input with a
+   slower strobe edge, which the gate made more likely, but that was not shown.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
