@@ -80,6 +80,12 @@ cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
 
 The datasheet (doc/datasheet.rst) gives every row with its margin and source, and its curves, from the same run.
 
+That run predates the paired random swap. The swap circuits, the own rows (density with the paired swap, density at
+code 0, swap window, periodic interference) and signoff/pairs.toml have been run bench by bench outside CI, and their
+figures, each with the tree it ran on, are in signoff/pending, doc/failures.rst and doc/cpu_budget.rst. The typical
+model run outside CI (tree of commit bd3911a) gave a dynamic range of 101.28 dB (worst at mu = 1/3, 0.60 mV of
+offset) and an interference rejection of 60.75 dB with the paired swap against 36.60 dB with the periodic one.
+
 ## 3 Calibration and zoom range
 
 After RSTN the integrators are held in reset for 24 cycles. Each of the five SAR steps then resets them for 4 cycles
