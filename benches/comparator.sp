@@ -11,7 +11,8 @@ comparator bench: adder at +-100 uV, strobe to the steered C_fb gate
 .include ../circuits/cfb.spice
 * With the phases block's flip-flops in the deck, the operating point at
 * slow_cold diverged under the default sparse solver in every gmin and
-* source step; KLU finds it at once
+* source step. KLU and a nodeset of the latch at its precharge state
+* (below) find it
 .option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------
@@ -86,6 +87,7 @@ XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 * node of each stack floats. Without a start value there the operating
 * point fails at some corners
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
+.nodeset v(xcmp.ln)={vdd} v(xcmp.lp)={vdd} v(xcmp.dn)={vdd} v(xcmp.dp)={vdd} v(xcmp.s)=0
 
 * One latch of the swap-mode flip-flop holds at the operating point and
 * has no state of its own there, so it starts in the periodic mode that

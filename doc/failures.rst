@@ -181,8 +181,16 @@ the entry says otherwise.
    runs stopped at 0.863 us, during the supply ramp, and both fast_hot modulator runs stopped 2 ns after PL in counted
    cycles (103.483 us and 113.483 us), where the landed comparator had run through in every earlier CI run. The
    comparator is therefore back to its landed form, and the stops at a strobe with a small input remain open in
-   signoff/pending (calibration_convergence). The cause looks like the latch's regeneration from a small input with a
-   slower strobe edge, which the gate made more likely, but that was not shown.
+   signoff/pending (calibration_convergence).
+
+   The landed comparator then stopped the slow_cold modulator run at 0.6 pF in the CI run of commit 6f2f1f8, at
+   64.484 us, 2 ns after PL in a counted cycle. The regeneration nodes of the latch (LN, LP, DN and DP) held only the
+   1 um gates and no wire. With 2 fF of estimated wire on each, the generated deck of that run went through 70 us,
+   and so did it with 1 fF on LN and LP alone or 5 fF on the four nodes and the tail, while the same deck without them
+   stopped again at 64.484 us. The deck of the reset-cycle stop above (slow_cold, 3.75 pF) also ran past 11.484 us
+   to 16 us with the wire loads. The latch carries 2 fF on each node now. The comparator bench then needed a nodeset
+   of the latch at its precharge state for its slow_cold operating point, and gives 1.33, 3.06 and 0.89 ns at typical,
+   slow_cold and fast_hot. The calibration sweep has not been run again with the wire loads, so the item stays open.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
