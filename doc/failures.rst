@@ -187,7 +187,7 @@ the entry says otherwise.
    64.484 us, 2 ns after PL in a counted cycle. The regeneration nodes of the latch (LN, LP, DN and DP) held only the
    1 um gates and no wire. With 2 fF of estimated wire on each, the generated deck of that run went through 70 us,
    and so did it with 1 fF on LN and LP alone or 5 fF on the four nodes and the tail, while the same deck without them
-   stopped again at 64.484 us. The deck of the reset-cycle stop above (slow_cold, 3.75 pF) also ran past 11.484 us
+   stopped again at 64.484 us. The default chgtol of 1e-14 alone, with no wire loads, also let it through. The deck of the reset-cycle stop above (slow_cold, 3.75 pF) also ran past 11.484 us
    to 16 us with the wire loads. The latch carries 2 fF on each node now. The comparator bench then needed a nodeset
    of the latch at its precharge state for its slow_cold operating point, and gives 1.33, 3.06 and 0.89 ns at typical,
    slow_cold and fast_hot. The calibration sweep has not been run again with the wire loads, so the item stays open.
