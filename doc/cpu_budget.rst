@@ -417,5 +417,6 @@ of a SAR step and not in a reset cycle (cycle 64, the 7th counted cycle of step 
 157). So the strobe gate removed the stops on the reset integrators, but the latch still stopped the simulation when
 it regenerated from a small input in normal operation at slow_cold. The requirement that every run reaches DONE is
 missed, and the item stands in signoff/pending as calibration_convergence. A second gate (commit d505a2c) stopped
-the typical calibration runs of its CI run during the supply ramp, so the comparator is back to its landed form, and
-no sweep has been run on that form with the swap circuits.
+the typical calibration runs of its CI run during the supply ramp, so both gates were taken out. The comparator latch
+now carries 2 fF of estimated wire on each regeneration node instead, which let the stopped decks that were rerun go
+through (failures, section 3.7), and the sweep has not been run again on it.
