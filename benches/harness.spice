@@ -8,14 +8,6 @@
 .include ../circuits/floatcdc.spice
 
 * ------------------------------------------------------------------
-* Simulator settings of the converter decks
-* ------------------------------------------------------------------
-
-* a looser charge tolerance lets the step grow between phase edges; the
-* block decks keep the default, which their strobes need
-.options chgtol=1e-13
-
-* ------------------------------------------------------------------
 * Reference current
 * ------------------------------------------------------------------
 

@@ -108,13 +108,4 @@ XIB2 BITP BITB VDD VSS comparator_inv wn=1u wp=2u
 XWBT BIT  VSS cparasitic c=20f
 XWBB BITB VSS cparasitic c=20f
 
-* about 20 um of wire on each regeneration node of the latch. Without it
-* these nodes held only the 1 um gates, and converter runs stopped with
-* "Timestep too small" 2 ns after PL whenever the latch regenerated from
-* a small input
-XWLN LN VSS cparasitic c=2f
-XWLP LP VSS cparasitic c=2f
-XWDN DN VSS cparasitic c=2f
-XWDP DP VSS cparasitic c=2f
-
 .ends comparator

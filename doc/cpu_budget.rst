@@ -12,8 +12,7 @@ thefloatcdc CPU budget
 The modulator and calibration decks simulate the whole converter on transistors with the calibration logic
 co-simulated through d_cosim. About 85% of the CPU goes into device evaluation, so the cost of a cycle follows the
 number of Newton iterations, and most timepoints are spent on the phase edges. The settings below apply to the
-converter decks through the [spice] section of signoff/thefloatcdc.toml and the bench harness. The charge tolerance
-is set in the harness alone, so the block decks keep the default.
+converter decks through the [spice] section of signoff/thefloatcdc.toml and the bench harness.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +28,9 @@ is set in the harness alone, so the block decks keep the default.
      - 7, by ``set xtrtol=7``
      - ngspice lowers it to 1 whenever an XSPICE device is present
    * - chgtol
-     - 1e-13 C, in benches/harness.spice
-     - ten times the default, so the small charges of the logic gates no longer set the step on an edge
+     - the default, 1e-14 C
+     - 1e-13 C let the step grow on the edges, but with the swap circuits it let a slow_cold modulator run stop 2 ns
+       after PL where the latch regenerated from a small input (failures, section 3.7), so it was taken out
    * - largest step
      - 5 ns
      - 10 ns and 20 ns stopped at the first P2 edge after the supply ramp
@@ -417,6 +417,6 @@ of a SAR step and not in a reset cycle (cycle 64, the 7th counted cycle of step 
 157). So the strobe gate removed the stops on the reset integrators, but the latch still stopped the simulation when
 it regenerated from a small input in normal operation at slow_cold. The requirement that every run reaches DONE is
 missed, and the item stands in signoff/pending as calibration_convergence. A second gate (commit d505a2c) stopped
-the typical calibration runs of its CI run during the supply ramp, so both gates were taken out. The comparator latch
-now carries 2 fF of estimated wire on each regeneration node instead, which let the stopped decks that were rerun go
-through (failures, section 3.7), and the sweep has not been run again on it.
+the typical calibration runs of its CI run during the supply ramp, so both gates were taken out, and so were latch
+wire loads tried after them. The converter decks now keep the default chgtol (section 1), and the sweep has not been
+run again in that state.

@@ -188,9 +188,13 @@ the entry says otherwise.
    1 um gates and no wire. With 2 fF of estimated wire on each, the generated deck of that run went through 70 us,
    and so did it with 1 fF on LN and LP alone or 5 fF on the four nodes and the tail, while the same deck without them
    stopped again at 64.484 us. The default chgtol of 1e-14 alone, with no wire loads, also let it through. The deck of the reset-cycle stop above (slow_cold, 3.75 pF) also ran past 11.484 us
-   to 16 us with the wire loads. The latch carries 2 fF on each node now. The comparator bench then needed a nodeset
-   of the latch at its precharge state for its slow_cold operating point, and gives 1.33, 3.06 and 0.89 ns at typical,
-   slow_cold and fast_hot. The calibration sweep has not been run again with the wire loads, so the item stays open.
+   to 16 us with the wire loads. But in the CI run with the wire loads (commit 6e0325e) the typical calibration run at
+   0 pF of standoff stopped at 0.873 us, during the supply ramp, as it had with the second gate. Each change to the
+   latch moved the stops to another edge. The comparator is therefore in its landed form, and the converter decks
+   keep the default chgtol, which let the stopped slow_cold modulator deck through without any change to the circuit.
+   That costs simulation time (the rerun took about twice as long to 70 us). The comparator bench sets the latch at
+   its precharge state with a nodeset for its slow_cold operating point. Neither the calibration sweep nor a whole
+   CI run has been made on this state, so the item stays open.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
