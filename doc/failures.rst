@@ -302,3 +302,12 @@ the entry says otherwise.
    input, which starts the mode periodic with CA and CB set by PCH while the supply ramps. The block decks that hold
    the phases block at an operating point set the mode latches with a .nodeset, since without it the comparator deck
    came up in the random mode and gave five wrong decisions.
+
+7.4 Supply-ramp stops with the swap flip-flops
+   With the swap circuits, typical calibration runs stopped with "Timestep too small" during the 2 us supply ramp, at
+   0.863 us (CI run of commit d505a2c), 0.873 us (CI run of commit 6e0325e) and 0.706 us (signoff sim at 0 pF of
+   standoff on the tree of commit 318cfed), with VDD between 0.42 V and 0.52 V. The typical runs of the CI run of
+   commit 6f2f1f8 passed the ramp, so which state stops depends on the step history. The first phases block without
+   skewed latches stopped the converter runs at about 0.78 us in the same way. 1 fF on each storage node of the
+   double-edge flip-flops, or 2 fF on the two latch inputs, left the 318cfed deck stopping at 0.875 us, so the
+   storage nodes alone are not the cause. The stop is not mended, and it fails the calibration rows at typical.
