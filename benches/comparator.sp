@@ -87,6 +87,8 @@ XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 * node of each stack floats. Without a start value there the operating
 * point fails at some corners
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
+
+* latch at its precharge state, for the slow_cold operating point
 .nodeset v(xcmp.ln)={vdd} v(xcmp.lp)={vdd} v(xcmp.dn)={vdd} v(xcmp.dp)={vdd} v(xcmp.s)=0
 
 * One latch of the swap-mode flip-flop holds at the operating point and
