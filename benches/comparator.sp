@@ -31,7 +31,15 @@ XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 * ------------------------------------------------------------------
 
 VP1  p1s  0 PULSE(0 {vdd} 10n 1n 1n 469n 1u)
-VPL  pls  0 PULSE(0 {vdd} 482n 1n 1n 99n 1u)
+* PL as in the converter harness: the pulse edge with vertices every
+* 0.25 ns for 4 ns after it rises, which hold the step short while the
+* latch regenerates. With the pulse source the slow_cold run stopped 2 ns
+* after PL with NaN node voltages
+VPL  pls  0 PWL(0 {0}
++ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.75n {vdd*0.75} 483n {vdd}
++ 483.25n {vdd} 483.5n {vdd} 483.75n {vdd} 484n {vdd} 484.25n {vdd} 484.5n {vdd} 484.75n {vdd} 485n {vdd} 485.25n {vdd} 485.5n {vdd} 485.75n {vdd} 486n {vdd} 486.25n {vdd} 486.5n {vdd} 486.75n {vdd} 487n {vdd}
++ 582n {vdd} 582.1n {vdd*0.9} 582.2n {vdd*0.8} 582.35n {vdd*0.65} 582.5n {vdd*0.5} 582.75n {vdd*0.25} 583n {0} 583.5n {0} 584.5n {0}
++ 1482n {0}) r=482n
 VP2  p2s  p2i PULSE(0 {vdd} 505n 1n 1n 484n 1u)
 VP2I p2i  0 PWL(0 {vdd} 1.5n {vdd} 2.5n 0)    $ adder in reset at the operating point
 VPCH pchs 0 PULSE(0 {vdd} 999.5n 1n 1n 999n 2u)
@@ -47,13 +55,14 @@ RLO  p1l  0   100
 RSMD smode  0 100
 RSNX snext  0 100
 RSAF safter 0 100
+RSWN rswn   0 100                 $ RSTN low, the swap flip-flops pass their inputs
 
-XPH  p1  p2  pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
+XPH  p1  p2  pl pch irst smode snext safter rswn k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
 + phases
 
 * the C_fb block gets its own clocks with P2 held high and P1 low, so its
 * steered gates follow the bit at the strobe instead of waiting for P2
-XPHF p1l p2h pl pch irst smode snext safter f1 f1b f2 f2b fl flb fa fab fb fbb fna fnb frst frstb
+XPHF p1l p2h pl pch irst smode snext safter rswn f1 f1b f2 f2b fl flb fa fab fb fbb fna fnb frst frstb
 + vdd 0 phases
 
 * ------------------------------------------------------------------
@@ -90,11 +99,6 @@ XCFB sa sb bit bitb f1 f1b f2 f2b fa fab fb fbb frst frstb vcm vdd 0 cfb
 
 * latch at its precharge state, for the slow_cold operating point
 .nodeset v(xcmp.ln)={vdd} v(xcmp.lp)={vdd} v(xcmp.dn)={vdd} v(xcmp.dp)={vdd} v(xcmp.s)=0
-
-* One latch of the swap-mode flip-flop holds at the operating point and
-* has no state of its own there, so it starts in the periodic mode that
-* SMODE gives
-.nodeset v(xph.xfm.ml)={vdd} v(xph.xfm.mh)={vdd} v(xphf.xfm.ml)={vdd} v(xphf.xfm.mh)={vdd}
 
 * summing nodes of the first integrator, held at VDD/2 by its OTA
 VSUM sums 0 {vdd/2}

@@ -38,14 +38,10 @@ RPCH pch  0    100
 RSMD smode  0  100
 RSNX snext  0  100
 RSAF safter 0  100
+RSWN rswn   0 100                 $ RSTN low, the swap flip-flops pass their inputs
 
-XPH p1 p2 pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
+XPH p1 p2 pl pch irst smode snext safter rswn k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
 + phases
-
-* One latch of the swap-mode flip-flop holds at the operating point and
-* has no state of its own there, so it starts in the periodic mode that
-* SMODE gives
-.nodeset v(xph.xfm.ml)={vdd} v(xph.xfm.mh)={vdd}
 
 * ------------------------------------------------------------------
 * Inputs

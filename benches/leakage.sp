@@ -44,8 +44,9 @@ RRST rsts irst   100
 RSMD rsts smode  100
 RSNX rsts snext  100
 RSAF rsts safter 100
+RSWN rswn  0 100                 $ RSTN low, the swap flip-flops pass their inputs
 
-XPH p1 p2 pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
+XPH p1 p2 pl pch irst smode snext safter rswn k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
 + phases
 
 * zoom code and bit from the logic's buffers
@@ -109,11 +110,6 @@ RCMR cmrs cmrst 100
 
 * the drivers that are off leave their inner stack nodes floating
 .nodeset v(xcfb.xdfa.n1)=0 v(xcfb.xdfb.p1)={vdd} v(xcfb.xdda.p1)={vdd} v(xcfb.xddb.n1)=0
-
-* One latch of the swap-mode flip-flop holds at the operating point and
-* has no state of its own there, so it starts in the periodic mode that
-* SMODE gives
-.nodeset v(xph.xfm.ml)={vdd} v(xph.xfm.mh)={vdd}
 
 .csparam code=code
 .csparam bit=bit

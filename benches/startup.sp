@@ -41,8 +41,9 @@ RIRST irst 0   100                                      $ integrators released, 
 RSMD  smode  0 100                                      $ periodic swap
 RSNX  snext  0 100
 RSAF  safter 0 100
+RSWN  rswn   0 100                 $ RSTN low, the swap flip-flops pass their inputs
 
-XPH p1 p2 pl pch irst smode snext safter k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
+XPH p1 p2 pl pch irst smode snext safter rswn k1 k1b k2 k2b kl klb ca cab cb cbb na nb rst rstb vdd 0
 + phases
 
 * ------------------------------------------------------------------

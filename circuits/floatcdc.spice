@@ -20,7 +20,7 @@
 * ------------------------------------------------------------------
 
 XBIAS IREF VCM PB1 PB2 NB1 NB2 ICMP VDD VSS bias
-XPH P1 P2 PL PCH IRST SMODE SNEXT SAFTER K1 K1B K2 K2B KL KLB CA CAB CB CBB NA NB RST RSTB VDD VSS
+XPH P1 P2 PL PCH IRST SMODE SNEXT SAFTER RSTN K1 K1B K2 K2B KL KLB CA CAB CB CBB NA NB RST RSTB VDD VSS
 + phases
 
 * ------------------------------------------------------------------

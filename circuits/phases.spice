@@ -13,21 +13,24 @@
 
 * The mux is made of tri-state inverters, so that no channel joins a
 * storage node to Q. With transmission gates there, a held latch flipped
-* in converter runs whose time step spanned a logic edge. Each latch is
-* skewed so that it powers up holding a high D, which starts the mode
-* periodic with CA and CB set by PCH while the supply ramps.
-.subckt phases_detff D Q CK CKB VDD VSS
-XTL D   ml  CKB CK  VDD VSS gates_tg w=0.5u
+* in converter runs whose time step spanned a logic edge. Each latch has
+* a clock of its own: CL low opens the low latch, CH high the high one.
+* While RSTN is low both are open and neither feedback inverter drives,
+* so Q is D and no latch regenerates while the supply ramps. The skew of
+* each latch (strong inverter pull-down, strong keeper pull-up) is kept
+* from the first design, which powered up without RSTN.
+.subckt phases_detff D Q CK CKB CL CLB CH CHB VDD VSS
+XTL D   ml  CLB CL  VDD VSS gates_tg w=0.5u
 XIL ml  ql  VDD VSS gates_inv wn=2u wp=1u                 $ low threshold
-XFL ql  ml  CK  CKB VDD VSS gates_tinv wn=0.5u wp=4u      $ high threshold, holds while CK is high
-XTH D   mh  CK  CKB VDD VSS gates_tg w=0.5u
+XFL ql  ml  CL  CLB VDD VSS gates_tinv wn=0.5u wp=4u      $ high threshold, holds while CL is high
+XTH D   mh  CH  CHB VDD VSS gates_tg w=0.5u
 XIH mh  qh  VDD VSS gates_inv wn=2u wp=1u
-XFH qh  mh  CKB CK  VDD VSS gates_tinv wn=0.5u wp=4u      $ holds while CK is low
+XFH qh  mh  CHB CH  VDD VSS gates_tinv wn=0.5u wp=4u      $ holds while CH is low
 XML ql  Q   CK  CKB VDD VSS gates_tinv wn=0.5u wp=1u      $ one select or buffer input
 XMH qh  Q   CKB CK  VDD VSS gates_tinv wn=0.5u wp=1u
 .ends phases_detff
 
-.subckt phases P1 P2 PL PCH IRST SMODE SNEXT SAFTER K1 K1B K2 K2B KL KLB CA CAB CB CBB NA NB
+.subckt phases P1 P2 PL PCH IRST SMODE SNEXT SAFTER RSTN K1 K1B K2 K2B KL KLB CA CAB CB CBB NA NB
 + RST RSTB VDD VSS
 
 * ------------------------------------------------------------------
@@ -63,9 +66,18 @@ XIMA SMODE  smn VDD VSS gates_inv wn=0.5u wp=1u    $ buffers after the logic's b
 XINA SNEXT  snn VDD VSS gates_inv wn=0.5u wp=1u
 XIAA SAFTER san VDD VSS gates_inv wn=0.5u wp=1u
 
-XFM smn moden pchi pchn VDD VSS phases_detff
-XFN snn nextn pchi pchn VDD VSS phases_detff
-XFA san aftern pchi pchn VDD VSS phases_detff
+* latch clocks: CL is PCH gated by RSTN, CH is PCH or not RSTN; they lag
+* the mux selects by one gate, while the inputs move only at P2 edges
+XIRA1 RSTN rstnb VDD VSS gates_inv wn=0.5u wp=1u    $ pin buffer
+XIRA2 rstnb rsti VDD VSS gates_inv wn=0.5u wp=1u
+XGCL pchi rsti clb VDD VSS gates_nand2 wn=1u wp=1u  $ three flip-flops, 15 um of gate each clock
+XICL clb  cl   VDD VSS gates_inv wn=1u wp=2u
+XGCH pchn rsti ch  VDD VSS gates_nand2 wn=1u wp=1u
+XICH ch   chb  VDD VSS gates_inv wn=1u wp=2u
+
+XFM smn moden pchi pchn cl clb ch chb VDD VSS phases_detff
+XFN snn nextn pchi pchn cl clb ch chb VDD VSS phases_detff
+XFA san aftern pchi pchn cl clb ch chb VDD VSS phases_detff
 
 XIMB moden mode  VDD VSS gates_inv wn=0.5u wp=1u   $ static selects, no speed needed
 XIMC mode  modeb VDD VSS gates_inv wn=0.5u wp=1u

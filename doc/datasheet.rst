@@ -92,7 +92,9 @@ The pins of the top cell ``floatcdc`` (circuits/floatcdc.spice) are listed in th
        logic; read while RSTN is low and ignored while it is high
    * - RSTN
      - input
-     - reset, active low; the calibration starts when it is released
+     - reset, active low; the calibration starts when it is released. While it is low the integrators are held in
+       reset without a clock, and the swap flip-flops pass the logic's reset state, so RSTN low through the supply ramp
+       brings the converter up in a known state
    * - FORCE
      - input
      - high to take the zoom code from FCODE[4:0] in place of the calibration

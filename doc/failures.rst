@@ -202,6 +202,21 @@ the entry says otherwise.
    earlier phases block converged. The deck now takes the KLU solver, which converges at once, and gives 3.05 ns at
    slow_cold and 0.96 ns at fast_hot with no wrong decision (tree of commit 0f1e229).
 
+3.9 Latch regeneration on a long step
+   With the RSTN input of the phases block (section 7.4), the comparator deck stopped with "Timestep too small" at
+   slow_cold at 1.48396 us, 2 ns after the first counted strobe, with the default chgtol, the landed comparator and a
+   100 uV input. Both latch outputs were falling and 0.11 V apart, the steps had grown from 0.04 ns to 0.19 ns
+   through the regeneration, and the next one failed down to 1e-21 s. The same deck stopped at the same point without
+   its XSPICE bridge and with 100 Newton iterations a time point, while the trapezoidal rule, maxord 1, the sparse
+   solver in place of KLU, chgtol 1e-15 or 1e-16 each went through; the stop follows the step history, as the converter
+   stops of section 3.7 did, and the small-chgtol runs took 1.2 and 1.5 times as long as the passing trapezoidal one.
+   The PL source of the comparator deck and of the converter harness now has a vertex every 0.25 ns for 4 ns after it
+   rises. The vertices are breakpoints, so the step through the regeneration stays below about 0.1 ns, and the
+   slow_cold deck then went through in 72 s (one pass, ngspice alone). The full comparator deck gave 2.94 ns at
+   slow_cold, 1.30 ns at typical and 0.87 ns at fast_hot (signoff sim, one corner each, on the tree of this change).
+   With the regeneration held short, the converter decks again take chgtol 1e-13 in the harness, which took 78 s
+   against 116 s for the first 12 us of the typical calibration deck at the default (ngspice alone, same netlist).
+
 4 Logic
 =======
 
@@ -298,16 +313,37 @@ the entry says otherwise.
 
 7.3 Flip-flops without a start-up state
    With symmetric latches the converter runs stopped with "Timestep too small" at about 0.78 us of the supply ramp.
-   Each latch is now skewed (a strong inverter pull-down and a strong keeper pull-up), so it powers up holding a high
-   input, which starts the mode periodic with CA and CB set by PCH while the supply ramps. The block decks that hold
-   the phases block at an operating point set the mode latches with a .nodeset, since without it the comparator deck
-   came up in the random mode and gave five wrong decisions.
+   Each latch was then skewed (a strong inverter pull-down and a strong keeper pull-up), so that it powers up holding
+   a high input. That did not end the ramp stops (section 7.4). The block decks that held the phases block at an
+   operating point set the mode latches with a .nodeset, since without it the comparator deck came up in the random
+   mode and gave five wrong decisions. They now hold the block's RSTN input low instead, so both latches of each
+   flip-flop pass their input and no nodeset is needed.
 
 7.4 Supply-ramp stops with the swap flip-flops
    With the swap circuits, typical calibration runs stopped with "Timestep too small" during the 2 us supply ramp, at
    0.863 us (CI run of commit d505a2c), 0.873 us (CI run of commit 6e0325e) and 0.706 us (signoff sim at 0 pF of
-   standoff on the tree of commit 318cfed), with VDD between 0.42 V and 0.52 V. The typical runs of the CI run of
-   commit 6f2f1f8 passed the ramp, so which state stops depends on the step history. The first phases block without
-   skewed latches stopped the converter runs at about 0.78 us in the same way. 1 fF on each storage node of the
-   double-edge flip-flops, or 2 fF on the two latch inputs, left the 318cfed deck stopping at 0.875 us, so the
-   storage nodes alone are not the cause. The stop is not mended, and it fails the calibration rows at typical.
+   standoff on the tree of commit 318cfed), with VDD between 0.42 V and 0.52 V, and the pairs configuration's typical
+   modulator run stopped at 0.706 us in the CI run of commit 2d378bb. 1 fF on each storage node of the double-edge
+   flip-flops, or 2 fF on the two latch inputs, did not move the stop.
+
+   The generated deck of the 0.706 us stop, rerun with ngspice alone and every node saved, showed the cause. At the
+   stop the three swap flip-flops' held latches were still resolving from their power-up state (the storage node
+   rising 5.7 mV a nanosecond at VDD = 0.42 V). With ngspice's debug output on, the last Newton iterations gave NaN
+   node voltages, and the step then fell from 5 ns to 6e-21 s. KLU in place of the sparse solver, gmin 1e-10, rshunt
+   1e12 or 1e15, or ideal resistors in the bias block each stopped at the same time point, while a 2 ns largest step
+   went through. With a breakpoint moved the stop moved to 0.874 us, where the bit latch of the comparator was the
+   node still resolving. Two faults of the design let those latches regenerate slowly through the ramp:
+
+   - The logic's reset did not reach IRST before the first clock edge. Its registers have asynchronous resets, and an
+     event-driven simulation starts them only on an RSTN edge, but RSTN is low from time zero in the decks, so the
+     co-simulated logic gave IRST low until the first P2 falling edge at 0.99 us, and RST never held the bit latch
+     during the ramp. int_rst is now also high while RSTN is low, without a clock edge, as it is in silicon, and the
+     logic testbench checks it on an instance with RSTN low from time zero and no clock (case reset_without_clock;
+     the earlier RTL gives int_rst = x there).
+   - The swap flip-flops held their power-up state through the ramp. The phases block now takes RSTN, and each latch
+     has its own clock: while RSTN is low both latches pass their input and neither keeper drives, so nothing
+     regenerates while the supply ramps and the flip-flops come out of reset with the logic's reset values.
+
+   With both changes the 0.706 us deck, the same deck with breakpoints at 0.707, 0.711 and 0.93 us, and the typical
+   calibration run at 0 pF went through the ramp (tree of this change; the last run's figures are in the README).
+

@@ -160,8 +160,9 @@ module cal_sar (
     // ------------------------------------------------------------------
 
     // Under FORCE the outputs follow the pins at once, so RSTN and FORCE must move between cycles.
+    // RSTN low holds the integrators without a clock edge, as at power-up before the first cycle.
     assign zoom    = force_en ? force_code : (code | trial);
-    assign int_rst = force_en ? !rst_n : hold;
+    assign int_rst = force_en ? !rst_n : (hold || !rst_n);
     assign done    = locked && !force_en;
 
 endmodule

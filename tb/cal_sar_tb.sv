@@ -77,6 +77,31 @@ module cal_sar_tb;
         .swap_after  (forced_swap_after)
     );
 
+    // A third instance has RSTN low from time zero and no clock edge, as in
+    // the converter decks, where the supply ramps before the first cycle.
+    logic       cold_rst_n = 1'b0;
+    wire  [4:0] cold_zoom;
+    wire        cold_int_rst;
+    wire        cold_done;
+    wire        cold_swap_random;
+    wire        cold_swap_next;
+    wire        cold_swap_after;
+
+    cal_sar cold (
+        .clk         (1'b0),
+        .rst_n       (cold_rst_n),
+        .bit_in      (1'b0),
+        .force_en    (1'b0),
+        .force_code  (5'd0),
+        .swaprnd     (1'b0),
+        .zoom        (cold_zoom),
+        .int_rst     (cold_int_rst),
+        .done        (cold_done),
+        .swap_random (cold_swap_random),
+        .swap_next   (cold_swap_next),
+        .swap_after  (cold_swap_after)
+    );
+
     int failures        = 0;
     int unknown_outputs = 0;
     int errors          = 0;
@@ -499,8 +524,16 @@ module cal_sar_tb;
 
         $timeformat(-9, 0, "", 0);
 
+        // RSTN low from time zero holds the integrators before any clock edge
+        #1;
+        if (cold_int_rst !== 1'b1) begin
+            errors++;
+            $display("miss: int_rst %b with RSTN low from time zero and no clock edge", cold_int_rst);
+        end
+        verdict("reset_without_clock");
+
         // power-up from unknown registers
-        #1 rst_n = 1'b0;
+        rst_n = 1'b0;
         watch = 1'b1;
         expect_now("power-up reset", 5'd0, 1'b1, 1'b0);
         swap_reset_is("power-up reset");
