@@ -32,11 +32,12 @@ XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 
 VP1  p1s  0 PULSE(0 {vdd} 10n 1n 1n 469n 1u)
 * PL as in the converter harness: the pulse edge with vertices every
-* 0.25 ns for 4 ns after it rises, which hold the step short while the
-* latch regenerates. With the pulse source the slow_cold run stopped 2 ns
+* 0.1 ns from its middle and every 0.25 ns for 4 ns after it, which hold
+* the step short while KL starts the latch and while it regenerates. With the pulse source the slow_cold run stopped 2 ns
 * after PL with NaN node voltages
 VPL  pls  0 PWL(0 {0}
-+ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.75n {vdd*0.75} 483n {vdd}
++ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.6n {vdd*0.6} 482.7n {vdd*0.7} 482.8n {vdd*0.8}
++ 482.9n {vdd*0.9} 483n {vdd}
 + 483.25n {vdd} 483.5n {vdd} 483.75n {vdd} 484n {vdd} 484.25n {vdd} 484.5n {vdd} 484.75n {vdd} 485n {vdd} 485.25n {vdd} 485.5n {vdd} 485.75n {vdd} 486n {vdd} 486.25n {vdd} 486.5n {vdd} 486.75n {vdd} 487n {vdd}
 + 582n {vdd} 582.1n {vdd*0.9} 582.2n {vdd*0.8} 582.35n {vdd*0.65} 582.5n {vdd*0.5} 582.75n {vdd*0.25} 583n {0} 583.5n {0} 584.5n {0}
 + 1482n {0}) r=482n

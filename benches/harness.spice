@@ -27,16 +27,18 @@ RREF vdd iref 10Meg            $ shunt of the reference source
 * vertices through the edge and 2.5 ns after it. The vertices are
 * breakpoints and keep the step short while the gate drivers switch.
 * With longer steps there the converter runs stopped with "Timestep too
-* small" at the P2 and PL edges. After PL rises the vertices go on every
-* 0.25 ns for 4 ns, while the comparator latch regenerates: with steps
-* of about 0.2 ns there the Newton iterations ended in NaN node voltages
+* small" at the P2 and PL edges. The PL rising edge has a vertex every
+* 0.1 ns from its middle, where KL starts the latch, and then every
+* 0.25 ns for 4 ns, while the latch regenerates: with steps of 0.13 ns
+* and 0.2 ns there the Newton iterations ended in NaN node voltages
 * (ngspice's debug output), and every shorter retry failed as well.
 VP1  p1s  0 PWL(0 {0}
 + 10n {0} 10.1n {vdd*0.1} 10.2n {vdd*0.2} 10.35n {vdd*0.35} 10.5n {vdd*0.5} 10.75n {vdd*0.75} 11n {vdd} 11.5n {vdd} 12.5n {vdd}
 + 480n {vdd} 480.1n {vdd*0.9} 480.2n {vdd*0.8} 480.35n {vdd*0.65} 480.5n {vdd*0.5} 480.75n {vdd*0.25} 481n {0} 481.5n {0} 482.5n {0}
 + 1010n {0}) r=10n
 VPL  pls  0 PWL(0 {0}
-+ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.75n {vdd*0.75} 483n {vdd}
++ 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.6n {vdd*0.6} 482.7n {vdd*0.7} 482.8n {vdd*0.8}
++ 482.9n {vdd*0.9} 483n {vdd}
 + 483.25n {vdd} 483.5n {vdd} 483.75n {vdd} 484n {vdd} 484.25n {vdd} 484.5n {vdd} 484.75n {vdd} 485n {vdd} 485.25n {vdd} 485.5n {vdd} 485.75n {vdd} 486n {vdd} 486.25n {vdd} 486.5n {vdd} 486.75n {vdd} 487n {vdd}
 + 582n {vdd} 582.1n {vdd*0.9} 582.2n {vdd*0.8} 582.35n {vdd*0.65} 582.5n {vdd*0.5} 582.75n {vdd*0.25} 583n {0} 583.5n {0} 584.5n {0}
 + 1482n {0}) r=482n

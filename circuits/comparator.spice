@@ -7,6 +7,11 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends comparator_inv
 
+.subckt comparator_tg A B G GB VDD VSS w=0.5u
+XMN A G  B VSS sg13_lv_nmos w={w} l=0.13u
+XMP A GB B VDD sg13_lv_pmos w={w} l=0.13u
+.ends comparator_tg
+
 .subckt comparator_nor2 A B Y VDD VSS wn=0.5u wp=2u
 XMPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u
@@ -23,7 +28,7 @@ XMNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends comparator_nor3
 
-* KLB and RSTB are not used inside and only complete the phase bus
+* RSTB is not used inside and only completes the phase bus
 .subckt comparator YP YN KL KLB RST RSTB BIT BITB ICMP VDD VSS
 
 * ------------------------------------------------------------------
@@ -57,6 +62,23 @@ XM2E A2N A2P VDD VDD sg13_lv_pmos w=1.6u l=0.5u    $ half the diode
 XM2F A2P A2N VDD VDD sg13_lv_pmos w=1.6u l=0.5u
 
 * ------------------------------------------------------------------
+* Strobe gate
+* ------------------------------------------------------------------
+
+* No strobe while RST holds the bit. With both integrators in reset the
+* latch input is a few uV, and the converter runs stopped with "Timestep
+* too small" at the strobe edge of a reset cycle (fast_hot, 26.483 us in
+* a calibration run at 2.75 pF), with the latch still at its metastable
+* point; the bit is held under RST, so that decision was never used.
+* RST is taken only while KL is low (RSTL), because under FORCE it falls
+* with the RSTN pin, inside a strobe, and a strobe started there met the
+* same null input
+XRT RST  RSTL KLB KL VDD VSS comparator_tg w=1u       $ open while KL is low, overrides the keeper
+XRI RSTL RSTLB VDD VSS comparator_inv wn=0.5u wp=1u
+XRK RSTLB RSTL VDD VSS comparator_inv wn=0.3u wp=0.3u $ keeper, weaker than the gate
+XGK KLB RSTL KS VDD VSS comparator_nor2 wn=2u wp=8u   $ tail and precharge gates, about 40 fF
+
+* ------------------------------------------------------------------
 * Strobed latch
 * ------------------------------------------------------------------
 
@@ -64,17 +86,17 @@ XM2F A2P A2N VDD VDD sg13_lv_pmos w=1.6u l=0.5u
 * 0.56 V above VSS, near threshold, and the winning output discharges
 * through its input device. A narrow pair with the first preamplifier's
 * loads took 6 ns from KL to BIT there, and this sizing takes 1.9 ns
-XM3T S  KL  VSS VSS sg13_lv_nmos w=16u l=0.13u    $ tail, twice an input device
+XM3T S  KS  VSS VSS sg13_lv_nmos w=16u l=0.13u    $ tail, twice an input device
 XM3A DN A2P S   VSS sg13_lv_nmos w=8u l=0.13u     $ wide for current near threshold
 XM3B DP A2N S   VSS sg13_lv_nmos w=8u l=0.13u
 XM3C LN LP  DN  VSS sg13_lv_nmos w=1u l=0.13u     $ regeneration, small for little output load
 XM3D LP LN  DP  VSS sg13_lv_nmos w=1u l=0.13u
 XM3E LN LP  VDD VDD sg13_lv_pmos w=1u l=0.13u
 XM3F LP LN  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM3G LN KL  VDD VDD sg13_lv_pmos w=1u l=0.13u    $ precharge while KL is low
-XM3H LP KL  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM3I DN KL  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM3J DP KL  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM3G LN KS  VDD VDD sg13_lv_pmos w=1u l=0.13u    $ precharge while KS is low
+XM3H LP KS  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM3I DN KS  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM3J DP KS  VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * ------------------------------------------------------------------
 * Bit latch

@@ -193,8 +193,20 @@ the entry says otherwise.
    latch moved the stops to another edge. The comparator is therefore in its landed form, and the converter decks
    keep the default chgtol, which let the stopped slow_cold modulator deck through without any change to the circuit.
    That costs simulation time (the rerun took about twice as long to 70 us). The comparator bench sets the latch at
-   its precharge state with a nodeset for its slow_cold operating point. Neither the calibration sweep nor a whole
-   CI run has been made on this state, so the item stays open.
+   its precharge state with a nodeset for its slow_cold operating point.
+
+   The supply-ramp stops of the d505a2c and 6e0325e CI runs had a cause of their own, which is now mended (section
+   7.4), and the stops at the strobe were met again with the default chgtol and are mended by short steps through the
+   latch's start and regeneration (section 3.9). With both mends in (tree of commit 4a39521, landed comparator, no
+   strobe gate), the calibration sweep locked all eight runs of its first round (0.25 to 1.75 pF at slow_cold and
+   fast_hot, codes 5 to 15, mu = 0.059 to 0.085), but the fast_hot run at 2.75 pF stopped at 26.4826 us, 0.6 ns after
+   PL rose in cycle 26, a reset cycle. Its deck rerun with every node saved showed KL just starting to rise, the
+   latch outputs still equal at VDD, the preamplifier outputs 1 mV apart and NaN node voltages in ngspice's debug
+   output, after a step of 0.13 ns between two vertices of the PL edge. That is the null-input strobe of the reset
+   cycle that the KL-latched gate of commit d505a2c takes out, so the gate is back: RST, taken only while KL is low,
+   holds the strobe off. The PL edge now has a vertex every 0.1 ns from its middle. The comparator deck then gives
+   3.12, 1.43 and 0.97 ns at slow_cold, typical and fast_hot (signoff sim, one corner each), one gate delay more than
+   without the gate.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
@@ -213,7 +225,7 @@ the entry says otherwise.
    The PL source of the comparator deck and of the converter harness now has a vertex every 0.25 ns for 4 ns after it
    rises. The vertices are breakpoints, so the step through the regeneration stays below about 0.1 ns, and the
    slow_cold deck then went through in 72 s (one pass, ngspice alone). The full comparator deck gave 2.94 ns at
-   slow_cold, 1.30 ns at typical and 0.87 ns at fast_hot (signoff sim, one corner each, on the tree of this change).
+   slow_cold, 1.30 ns at typical and 0.87 ns at fast_hot (signoff sim, one corner each, tree of commit 4a39521).
    With the regeneration held short, the converter decks again take chgtol 1e-13 in the harness, which took 78 s
    against 116 s for the first 12 us of the typical calibration deck at the default (ngspice alone, same netlist).
 
@@ -344,6 +356,7 @@ the entry says otherwise.
      has its own clock: while RSTN is low both latches pass their input and neither keeper drives, so nothing
      regenerates while the supply ramps and the flip-flops come out of reset with the logic's reset values.
 
-   With both changes the 0.706 us deck, the same deck with breakpoints at 0.707, 0.711 and 0.93 us, and the typical
-   calibration run at 0 pF went through the ramp (tree of this change; the last run's figures are in the README).
+   With both changes the 0.706 us deck and the same deck with breakpoints at 0.707, 0.711 and 0.93 us went through
+   the ramp, and the typical calibration run at 0 pF locked code 4 at 163.99 us with mu = 0.0798, as in the CI run of
+   commit 4673e94 (signoff sim on the tree of commit 4a39521).
 
