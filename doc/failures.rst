@@ -204,9 +204,9 @@ the entry says otherwise.
    latch outputs still equal at VDD, the preamplifier outputs 1 mV apart and NaN node voltages in ngspice's debug
    output, after a step of 0.13 ns between two vertices of the PL edge. That is the null-input strobe of the reset
    cycle that the KL-latched gate of commit d505a2c takes out, so the gate is back: RST, taken only while KL is low,
-   holds the strobe off. The PL edge now has a vertex every 0.1 ns from its middle. The comparator deck then gives
-   3.12, 1.43 and 0.97 ns at slow_cold, typical and fast_hot (signoff sim, one corner each), one gate delay more than
-   without the gate.
+   holds the strobe off, and the PL edge now has a vertex every 0.1 ns from its middle (commit 760cd3f). With the
+   gate, before the 0.1 ns vertices, the comparator deck gave 3.12, 1.43 and 0.97 ns at slow_cold, typical and
+   fast_hot (signoff sim, one corner each), one gate delay more than without the gate.
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating

@@ -121,7 +121,9 @@ SWAPRND selects the swap order. Low, the swap follows PCH and alternates every c
 calibration logic (x^15 + x^14 + 1, seed 5A3C hex) chooses the order within each pair of cycles, so the offset still
 cancels every two cycles while target-node interference near half the clock is spread instead of being moved into the
 band. SWAPRND is read while RSTN is low. The swap and the electrode drive polarity change only at the PCH edge in both
-modes, and the swap_window row holds them at least 5 ns from the P2 and P1 edges at the switches.
+modes, and the swap_window row holds them at least 5 ns from the P2 and P1 edges at the switches. While RSTN is low
+the swap flip-flops pass the logic's reset state and the integrators are held in reset without a clock, so holding
+RSTN low through the supply ramp brings the converter up in a known state.
 
 ## 5 Use
 
@@ -143,7 +145,7 @@ takes about half an hour of one core. Other sensors are given as
 | `make ota1-devices` | OTA1 device margins on the schematic | doc/operating_points_integrators.rst |
 | `signoff sim sweeps/density.toml balance` | effective density from the C_int charge | doc/density_budget.rst |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow (also the CI bench "flow") | section 2 |
-| `python3 scripts/datasheet_table.py build/signoff/thefloatcdc --integ1 build/signoff/integ1 --run-name NAME` | the datasheet's specification table from a signoff run | doc/datasheet_table.rst |
+| `python3 scripts/datasheet_table.py build/signoff/thefloatcdc --integ1 build/signoff/integ1 --pairs build/signoff/pairs --run-name NAME` | the datasheet's specification table from a signoff run | doc/datasheet_table.rst |
 | `python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name NAME` | the datasheet's curves from a signoff run | doc/plots/ |
 | `make speed-pair` | the modulator and calibration decks at the strict and the CI simulator settings | doc/cpu_budget.rst |
 | `make calibration-sweep` | the calibration deck at ten standoffs between the locked ones, at slow_cold and fast_hot | doc/cpu_budget.rst |
