@@ -295,6 +295,14 @@ the table below.
 A converter cycle at slow_cold therefore cost 6.8 s in this run, against 12 to 13 s in the CI runs of commits 3e1e6f0
 and 0f5dd61 on the same settings. The 6 s budget a cycle at slow_cold is still missed by about 13%.
 
+The local `.ci/run` of commit 6f680da (fresh clone, started 09:43 UTC) shared the machine with the calibration sweep
+of section 6, up to 19 simulations on eight cores, and ended SIGNOFF FAIL for thefloatcdc and pairs. The seven
+modulator runs of the locked rows and the three of the pairs configuration were stopped by the bench's 50-minute limit,
+and the typical calibration run at 0 pF by its 60-minute limit, all with no simulator stop; the agreement bench at
+slow_cold stopped in the supply ramp (failures, section 7.5). The spec check of thefloatcdc took 6819 s. Its timing
+therefore says nothing about CI on an unshared machine. The runs that ended gave the same locked codes and densities
+as the CI run of commit 4673e94 at the eight calibration points that ended.
+
 6 Calibration between the locked standoffs
 ===========================================
 
@@ -425,3 +433,141 @@ missed, and the item stands in signoff/pending as calibration_convergence. A sec
 the typical calibration runs of its CI run during the supply ramp, so both gates were taken out, and so were latch
 wire loads tried after them. The converter decks now keep the default chgtol (section 1), and the sweep has not been
 run again in that state.
+
+The sweep was run again on the tree of commit 760cd3f: the KL-latched strobe gate back in the comparator, the
+power-up mends of failures section 7.4, chgtol 1e-13 in the converter harness and the PL vertices of section 1
+(started 09:12 UTC, four runs of each corner at once). Its first round of eight runs shared the machine with one
+other simulation and took about 28 minutes a run. The later rounds shared it with a local CI run as well (up to 19
+simulations on eight cores), and the four slow_cold runs at 2.25, 2.75, 3.25 and 3.75 pF were stopped by the bench's
+60-minute limit before their end, with no "Timestep too small" in their logs. Every other run reached DONE:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 30 26
+
+   * - Corner
+     - Standoff
+     - Locked code
+     - Lock time after RSTN (us)
+     - Minimum sensor's density
+   * - slow_cold
+     - 0.25 pF
+     - 5
+     - 163.99
+     - 0.0681
+   * - slow_cold
+     - 0.75 pF
+     - 7
+     - 163.99
+     - 0.0736
+   * - slow_cold
+     - 1.25 pF
+     - 10
+     - 163.99
+     - 0.0590
+   * - slow_cold
+     - 1.75 pF
+     - 12
+     - 163.99
+     - 0.0645
+   * - slow_cold
+     - 4.25 pF
+     - 23
+     - 163.99
+     - 0.0717
+   * - slow_cold
+     - 4.75 pF
+     - 25
+     - 163.99
+     - 0.0772
+   * - fast_hot
+     - 0.25 pF
+     - 6
+     - 163.99
+     - 0.0851
+   * - fast_hot
+     - 0.75 pF
+     - 9
+     - 163.99
+     - 0.0805
+   * - fast_hot
+     - 1.25 pF
+     - 12
+     - 163.99
+     - 0.0759
+   * - fast_hot
+     - 1.75 pF
+     - 15
+     - 163.99
+     - 0.0714
+   * - fast_hot
+     - 2.25 pF
+     - 17
+     - 163.99
+     - 0.0868
+   * - fast_hot
+     - 2.75 pF
+     - 20
+     - 163.99
+     - 0.0822
+   * - fast_hot
+     - 3.25 pF
+     - 23
+     - 163.99
+     - 0.0776
+   * - fast_hot
+     - 3.75 pF
+     - 26
+     - 163.99
+     - 0.0731
+   * - fast_hot
+     - 4.25 pF
+     - 28
+     - 163.99
+     - 0.0885
+   * - fast_hot
+     - 4.75 pF
+     - 31
+     - 163.99
+     - 0.0839
+
+All sixteen lie between 0.059 and 0.089. The first round also ran on the tree of commit 4a39521, without the strobe
+gate, and locked the same codes at the same densities, but there the fast_hot run at 2.75 pF stopped at a reset-cycle
+strobe (failures, section 3.7), which the gate takes out. The four slow_cold runs that the time limit stopped were run
+again on their own on the tree of commit 6f680da (the circuits and benches of 760cd3f), four at once with at most
+eight simulations on the machine, about 23 minutes a run (``signoff sim signoff/thefloatcdc.toml calibration --corner
+slow_cold --at cstand=2.25p,2.75p,3.25p,3.75p -j 4``). Each reached DONE at 163.99 us:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 30 26
+
+   * - Corner
+     - Standoff
+     - Locked code
+     - Lock time after RSTN (us)
+     - Minimum sensor's density
+   * - slow_cold
+     - 2.25 pF
+     - 14
+     - 163.99
+     - 0.0699
+   * - slow_cold
+     - 2.75 pF
+     - 16
+     - 163.99
+     - 0.0754
+   * - slow_cold
+     - 3.25 pF
+     - 19
+     - 163.99
+     - 0.0609
+   * - slow_cold
+     - 3.75 pF
+     - 21
+     - 163.99
+     - 0.0663
+
+So all twenty runs reach DONE with the density inside 0.02 to 0.14 (0.059 to 0.089). These runs predate the supply-ramp
+breakpoints of commit 73c0a3b (failures, section 7.5), with which the sweep has not been run.
+

@@ -180,8 +180,7 @@ the entry says otherwise.
    deck of the code-0 run then went through 12 us, but in the CI run of that commit all three typical calibration
    runs stopped at 0.863 us, during the supply ramp, and both fast_hot modulator runs stopped 2 ns after PL in counted
    cycles (103.483 us and 113.483 us), where the landed comparator had run through in every earlier CI run. The
-   comparator is therefore back to its landed form, and the stops at a strobe with a small input remain open in
-   signoff/pending (calibration_convergence).
+   comparator was therefore put back to its landed form for a while (see below for the gate's return).
 
    The landed comparator then stopped the slow_cold modulator run at 0.6 pF in the CI run of commit 6f2f1f8, at
    64.484 us, 2 ns after PL in a counted cycle. The regeneration nodes of the latch (LN, LP, DN and DP) held only the
@@ -206,7 +205,8 @@ the entry says otherwise.
    cycle that the KL-latched gate of commit d505a2c takes out, so the gate is back: RST, taken only while KL is low,
    holds the strobe off, and the PL edge now has a vertex every 0.1 ns from its middle (commit 760cd3f). With the
    gate, before the 0.1 ns vertices, the comparator deck gave 3.12, 1.43 and 0.97 ns at slow_cold, typical and
-   fast_hot (signoff sim, one corner each), one gate delay more than without the gate.
+   fast_hot (signoff sim, one corner each), one gate delay more than without the gate. The calibration sweep of ten
+   standoffs at slow_cold and fast_hot then reached DONE in all twenty runs (CPU budget, section 6).
 
 3.8 Comparator bench operating point with the swap flip-flops
    Once the phases block held the double-edge flip-flops of the swap inputs, the comparator bench found no operating
@@ -360,3 +360,12 @@ the entry says otherwise.
    the ramp, and the typical calibration run at 0 pF locked code 4 at 163.99 us with mu = 0.0798, as in the CI run of
    commit 4673e94 (signoff sim on the tree of commit 4a39521).
 
+7.5 Supply-ramp stop of the balance deck at slow_cold
+   In the local .ci/run of commit 6f680da the agreement bench's balance deck at slow_cold stopped with "Timestep too
+   small" at 0.921 us of the supply ramp (VDD = 0.55 V), so model_agreement gave no value there. Its deck, rerun with
+   ngspice alone and every node saved, stopped at the same point with NaN node voltages in the debug output, while NA,
+   the swap state NORs and the drivers of the sensor and zoom pairs all moved at 3e7 V/s as VDD passed the device
+   thresholds, on 5 ns steps. The harness now holds a 0 V source whose vertices, every 2 ns from 0.4 us to 1.6 us, are
+   breakpoints there. With it the slow_cold balance deck, the typical and fast_hot balance decks, the modulator
+   decks at slow_cold 0.6 pF, typical 3.3 pF and fast_hot 6 pF and the slow_cold calibration deck at 5 pF of that CI run each went through 4 us (ngspice
+   alone, commit 73c0a3b). No whole converter run has been made with it.

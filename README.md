@@ -82,9 +82,15 @@ The datasheet (doc/datasheet.rst) gives every row with its margin and source, an
 
 That run predates the paired random swap. The swap circuits, the own rows (density with the paired swap, density at
 code 0, swap window, periodic interference) and signoff/pairs.toml have been run bench by bench outside CI, and their
-figures, each with the tree it ran on, are in signoff/pending, doc/failures.rst and doc/cpu_budget.rst. The typical
-model run outside CI (tree of commit bd3911a) gave a dynamic range of 101.28 dB (worst at mu = 1/3, 0.60 mV of
-offset) and an interference rejection of 60.75 dB with the paired swap against 36.60 dB with the periodic one.
+figures, each with the tree it ran on, are in signoff/pending, doc/failures.rst and doc/cpu_budget.rst. A local
+`.ci/run` on a fresh clone of commit 6f680da shared the machine with a calibration sweep and ended SIGNOFF FAIL: its
+modulator runs and one calibration run hit the benches' time limits, and the slow_cold agreement deck stopped in the
+supply ramp, which commit 73c0a3b mends (CPU budget, section 5; failures, section 7.5). The rows that ended in that run
+gave a dynamic range of 100.75 dB (worst at typical, over 13 densities in both swap modes), an interference rejection
+of 60.75 dB with the paired swap against 36.6 dB with the periodic one, 0.0922% FS with the paired swap at typical,
+0.1253 and 0.2436% FS at code 0 at slow_cold and fast_hot, a swap window of 8.87 to 9.61 ns, a comparator decision
+time of 3.12 ns at slow_cold, a model agreement of 0.0725 and 0.0850% FS at typical and fast_hot, and the same locked
+codes and densities at eight of the nine calibration points as the table of section 3.
 
 ## 3 Calibration and zoom range
 
