@@ -368,4 +368,6 @@ the entry says otherwise.
    thresholds, on 5 ns steps. The harness now holds a 0 V source whose vertices, every 2 ns from 0.4 us to 1.6 us, are
    breakpoints there. With it the slow_cold balance deck, the typical and fast_hot balance decks, the modulator
    decks at slow_cold 0.6 pF, typical 3.3 pF and fast_hot 6 pF and the slow_cold calibration deck at 5 pF of that CI run each went through 4 us (ngspice
-   alone, commit 73c0a3b). No whole converter run has been made with it.
+   alone, commit 73c0a3b). Whole runs on the tree of commit bb48bed then went through: the agreement bench at
+   slow_cold (0.0333% FS) and the modulator deck at slow_cold 0.6 pF, typical 3.3 pF and fast_hot 6 pF (0.0637, 0.106
+   and 0.1145% FS), each by signoff sim outside CI. No CI run has passed with the breakpoints yet.
