@@ -33,8 +33,9 @@ XBIAS iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 VP1  p1s  0 PULSE(0 {vdd} 10n 1n 1n 469n 1u)
 * PL as in the converter harness: the pulse edge with vertices every
 * 0.1 ns from its middle and every 0.25 ns for 4 ns after it, which hold
-* the step short while KL starts the latch and while it regenerates. With the pulse source the slow_cold run stopped 2 ns
-* after PL with NaN node voltages
+* the step short while KL starts the latch and while it regenerates.
+* With the pulse source the slow_cold run stopped 2 ns after PL with NaN
+* node voltages
 VPL  pls  0 PWL(0 {0}
 + 482n {0} 482.1n {vdd*0.1} 482.2n {vdd*0.2} 482.35n {vdd*0.35} 482.5n {vdd*0.5} 482.6n {vdd*0.6} 482.7n {vdd*0.7} 482.8n {vdd*0.8}
 + 482.9n {vdd*0.9} 483n {vdd}
