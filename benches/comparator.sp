@@ -122,7 +122,9 @@ ABIN [bit] [dbit] comparator_in
 .csparam vdd=vdd
 .csparam ytarget=ytarget
 .csparam xdiff=xdiff
-.tran 1n 6u
+* largest step 5 ns as in the converter decks; left out, it is the 1 ns
+* print step, which took about a third longer for the same delays to 0.1 ps
+.tran 1n 6u 0 5n
 
 .control
 save v(kl) v(yp) v(yn) v(bit) v(xcfb.straight) v(xcfb.cross)

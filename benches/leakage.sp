@@ -140,8 +140,12 @@ end
 * slow_cold_bcs the C_fb transfer and the C_int swap still carried 30
 * and 540 fC 100 ns after the edge. Each charge is the integral of one
 * source's current, in fC, positive into the node. States 1 and 3 are
-* P1 and P2 with PCH low, states 2 and 4 with PCH high.
-tran 1n 8000n
+* P1 and P2 with PCH low, states 2 and 4 with PCH high. The largest step
+* is 5 ns, as in the converter decks: at the 1 ns print step the deck took
+* 2.5 times as long, and leak_signal_fc moved by at most 0.0001 fC at
+* typical, slow_cold and fast_hot (0.0012 to 0.0019 fC against 0.0012 to
+* 0.0018 fC).
+tran 1n 8000n 0 5n
 let good = 0
 let s = 0
 while s lt 4

@@ -571,3 +571,43 @@ slow_cold --at cstand=2.25p,2.75p,3.25p,3.75p -j 4``). Each reached DONE at 163.
 So all twenty runs reach DONE with the density inside 0.02 to 0.14 (0.059 to 0.089). These runs predate the supply-ramp
 breakpoints of commit 73c0a3b (failures, section 7.5), with which the sweep has not been run.
 
+
+7 Where a converter cycle goes
+==============================
+
+The typical modulator deck at 3.3 pF, as signoff generated it on the tree of commit a68c5fa, was rerun with ngspice
+alone on the machine for its first 14 us, with ``rusage everything`` after the transient. It took 167 s of CPU for
+12,141 time points and 35,149 Newton iterations (4.7 ms an iteration), 85% of it in the device loads. The two ramp
+cycles hold about 1,750 time points each, through the 2 ns ramp breakpoints; the cycles after them about 690. Counted
+over cycles 8 to 13, a cycle's time points fall as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part of the cycle
+     - Time points
+   * - PCH edge and the logic after it (999.5 ns to 10 ns)
+     - 71
+   * - P1 rising (10 to 13 ns)
+     - 57
+   * - P1 falling and PL rising, with the latch regeneration (480 to 490 ns)
+     - 174
+   * - P2 rising (505 to 508 ns)
+     - 58
+   * - PL falling (582 to 586 ns)
+     - 52
+   * - P2 falling (990 to 993 ns)
+     - 55
+   * - settling between the edges, mostly on the 5 ns largest step
+     - 224
+
+About two thirds of the time points are on the edges, where the PWL vertices (section 1) set the step. The same deck
+with a largest step of 10 ns or 20 ns stopped with "Timestep too small" at 2.505 us, the first P2 rise after the ramp,
+as the plain-pulse decks of section 2 did, so the 5 ns largest step stays.
+
+The CI run of commit a68c5fa passed in 6523 s on eight cores, over the 80 minutes planned. Its own density rows
+started only after every locked row of signoff/thefloatcdc.toml, and a planted fault reran three runs of 136 cycles
+after the spec check (failures, section 8.1). Those rows now belong to signoff/pairs.toml, both circuit faults are
+judged by the 32-cycle agreement row, and the comparator and leakage decks take the 5 ns largest step of the
+converter decks in place of their 1 ns print step.

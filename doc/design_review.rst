@@ -177,15 +177,19 @@ specification, and those marked "third round" from a reading of the modes added 
        planted circuit faults would pass unseen.
      - major
      - Both circuit faults patch the top netlist circuits/floatcdc.spice, which is never drawn: the zoom pair's
-       summing-node ports crossed (caught by density_typical), and code bits 1 and 2 crossed at the zoom pair (caught
-       by model_agreement, since the model's block runs never read the top netlist).
+       summing-node ports crossed, and code bits 1 and 2 crossed at the zoom pair. Both are caught by model_agreement,
+       the shortest locked row on the whole converter, since the model's block runs never read the top netlist (the
+       sides-crossed fault was first judged by density_typical, three runs of 136 cycles).
      - faults check of signoff/thefloatcdc.toml in CI
    * - R21
      - Third round. With the configurations run one after another, the slowest run of each leaves most cores idle, and
        CI does not fit 80 minutes.
      - major
      - ``make check`` runs the configurations side by side with one core limit, and the code-31 case is only the pairs
-       configuration's row.
+       configuration's row. The own density rows with the paired swap and at code 0 are rows of the pairs
+       configuration too, since own rows of signoff/thefloatcdc.toml start after all its locked rows; both circuit
+       faults are judged by the 32-cycle agreement row; the comparator deck takes the converter decks' 5 ns largest
+       step in place of its 1 ns print step.
      - CI wall time and the CPU of each bench from report.json (CPU budget)
    * - R22
      - Third round. A filter that emits every R bits from its restart covers other bits than the model's words, and the

@@ -370,4 +370,27 @@ the entry says otherwise.
    decks at slow_cold 0.6 pF, typical 3.3 pF and fast_hot 6 pF and the slow_cold calibration deck at 5 pF of that CI run each went through 4 us (ngspice
    alone, commit 73c0a3b). Whole runs on the tree of commit bb48bed then went through: the agreement bench at
    slow_cold (0.0333% FS) and the modulator deck at slow_cold 0.6 pF, typical 3.3 pF and fast_hot 6 pF (0.0637, 0.106
-   and 0.1145% FS), each by signoff sim outside CI. No CI run has passed with the breakpoints yet.
+   and 0.1145% FS), each by signoff sim outside CI. The landing CI run of commit a68c5fa, the first with the
+   breakpoints, passed.
+
+8 Continuous integration
+========================
+
+8.1 CI over its 80 minutes
+   The landing CI run of commit a68c5fa passed, but took 6523 s on eight cores against the 80 minutes planned for it.
+   Three causes were found in the configuration and the block decks:
+
+   - The own rows of signoff/thefloatcdc.toml (density with the paired swap, and at code 0 at slow_cold and
+     fast_hot) start only after every locked row of that configuration, so their three runs of 136 cycles were the
+     last of its spec check, with most cores idle. They are now rows of signoff/pairs.toml, whose three runs start at
+     once with the others.
+   - The zoom-sides fault was judged by density_typical, three more runs of 136 cycles after the spec check. Both
+     circuit faults are now judged by model_agreement, 32 cycles a corner; the sides-crossed fault put the
+     transistors 39.77% FS from the model there (agreement bench at typical on the patched tree of commit a68c5fa).
+   - The comparator and leakage decks, which the comparator row, the model bench and the agreement bench run, had
+     no largest step, so ngspice took their 1 ns print step as one. With 5 ns, as in the converter decks, the
+     comparator deck gave the same delays to 0.1 ps at the three corners in about a quarter less time, and the leakage deck the
+     same signal leak within 0.0001 fC in 40% of the time.
+
+   The cost of a converter cycle itself is unchanged (CPU budget, section 7).
+
