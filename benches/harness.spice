@@ -21,7 +21,8 @@
 * thresholds in the 2 us ramp of the decks. With 5 ns steps there the
 * logic, the swap state NORs and the latches woke together and the
 * Newton iterations ended in NaN node voltages (balance deck at
-* slow_cold, 0.921 us).
+* slow_cold, 0.921 us). The source is written by scripts/ramp_vertices.py,
+* and `make test` checks that it is unchanged.
 VRMP rmp 0 PWL(0 0
 + 400n 0 402n 0 404n 0 406n 0 408n 0 410n 0 412n 0 414n 0 416n 0 418n 0 420n 0 422n 0
 + 424n 0 426n 0 428n 0 430n 0 432n 0 434n 0 436n 0 438n 0 440n 0 442n 0 444n 0 446n 0
