@@ -608,6 +608,7 @@ as the plain-pulse decks of section 2 did, so the 5 ns largest step stays.
 
 The CI run of commit a68c5fa passed in 6523 s on eight cores, over the 80 minutes planned. Its own density rows
 started only after every locked row of signoff/thefloatcdc.toml, and a planted fault reran three runs of 136 cycles
-after the spec check (failures, section 8.1). Those rows now belong to signoff/pairs.toml, both circuit faults are
-judged by the 32-cycle agreement row, and the comparator and leakage decks take the 5 ns largest step of the
-converter decks in place of their 1 ns print step.
+after the spec check (failures, section 8.1). Both circuit faults are now judged by the 32-cycle agreement row, and the
+comparator and leakage decks take the 5 ns largest step of the converter decks in place of their 1 ns print step. The
+own rows stay in signoff/thefloatcdc.toml: moved into signoff/pairs.toml, a configuration of kind analog, they could
+be met only on drawn blocks.

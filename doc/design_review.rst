@@ -186,10 +186,8 @@ specification, and those marked "third round" from a reading of the modes added 
        CI does not fit 80 minutes.
      - major
      - ``make check`` runs the configurations side by side with one core limit, and the code-31 case is only the pairs
-       configuration's row. The own density rows with the paired swap and at code 0 are rows of the pairs
-       configuration too, since own rows of signoff/thefloatcdc.toml start after all its locked rows; both circuit
-       faults are judged by the 32-cycle agreement row; the comparator deck takes the converter decks' 5 ns largest
-       step in place of its 1 ns print step.
+       configuration's row. Both circuit faults are judged by the 32-cycle agreement row, and the comparator and
+       leakage decks take the converter decks' 5 ns largest step in place of their 1 ns print step.
      - CI wall time and the CPU of each bench from report.json (CPU budget)
    * - R22
      - Third round. A filter that emits every R bits from its restart covers other bits than the model's words, and the

@@ -381,16 +381,20 @@ the entry says otherwise.
    Three causes were found in the configuration and the block decks:
 
    - The own rows of signoff/thefloatcdc.toml (density with the paired swap, and at code 0 at slow_cold and
-     fast_hot) start only after every locked row of that configuration, so their three runs of 136 cycles were the
-     last of its spec check, with most cores idle. They are now rows of signoff/pairs.toml, whose three runs start at
-     once with the others.
+     fast_hot) start only after every locked row of that configuration, so their three runs of 136 cycles end its
+     spec check with most cores idle. Moved into signoff/pairs.toml, whose runs start at once, they failed in the
+     local CI run of commit 2a01f6e with "has no layout yet; met on the schematic": a configuration of kind analog
+     meets a row only on drawn blocks, so there they would have stood on the pending list and gated nothing until
+     the pairs are drawn. They are back in signoff/thefloatcdc.toml, where they gate CI, and their tail stays.
    - The zoom-sides fault was judged by density_typical, three more runs of 136 cycles after the spec check. Both
      circuit faults are now judged by model_agreement, 32 cycles a corner; the sides-crossed fault put the
      transistors 39.77% FS from the model there (agreement bench at typical on the patched tree of commit a68c5fa).
    - The comparator and leakage decks, which the comparator row, the model bench and the agreement bench run, had
      no largest step, so ngspice took their 1 ns print step as one. With 5 ns, as in the converter decks, the
-     comparator deck gave the same delays to 0.1 ps at the three corners in about a quarter less time, and the leakage deck the
-     same signal leak within 0.0001 fC in 40% of the time.
+     comparator deck gave the same delays to 0.1 ps at the three corners in about a quarter less time, and the
+     leakage deck the same signal leak within 0.0001 fC in 40% of the time.
 
-   The cost of a converter cycle itself is unchanged (CPU budget, section 7).
+   The cost of a converter cycle itself is unchanged (CPU budget, section 7). In the same local run, with 14
+   simulations on the eight cores while the pairs configuration held six runs, the thirteen modulator runs took 2703
+   to 2833 s of wall each, close to the bench's 50-minute limit.
 

@@ -26,8 +26,8 @@ CONFIGURATIONS = {
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WIDTH  = 120
 
-# rows of the configurations themselves, beyond the locked ones
-OWN_ROWS = {"thefloatcdc": ROOT / "signoff" / "thefloatcdc.toml", "pairs": ROOT / "signoff" / "pairs.toml"}
+# rows of the converter's own configuration, beyond the locked ones
+OWN_ROWS = {"thefloatcdc": ROOT / "signoff" / "thefloatcdc.toml"}
 
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlists"}
 

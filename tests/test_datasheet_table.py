@@ -174,11 +174,10 @@ def test_own_rows_and_the_pairs_configuration_are_printed(tmp_path):
         values.write("swap_window,slow_cold,8.723,ns,schematic\n")
     text = table.build("CI run of commit abc1234", run)
     lines = text.splitlines()
-    for configuration in ("thefloatcdc", "pairs"):
-        for row in table.load_rows(table.OWN_ROWS[configuration]):
-            assert f"   * - {row.about}" in lines
-        assert f"and the own rows of signoff/{configuration}.toml" in " ".join(lines)
+    for row in table.load_rows(table.OWN_ROWS["thefloatcdc"]):
+        assert f"   * - {row.about}" in lines
     assert "     - 8.723 ns" in lines
+    assert "and the own rows of signoff/thefloatcdc.toml" in " ".join(lines)
     assert "No run of the sensor, C_fb and zoom pairs" in text
 
 
