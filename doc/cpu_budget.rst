@@ -612,3 +612,51 @@ after the spec check (failures, section 8.1). Both circuit faults are now judged
 comparator and leakage decks take the 5 ns largest step of the converter decks in place of their 1 ns print step. The
 own rows stay in signoff/thefloatcdc.toml: moved into signoff/pairs.toml, a configuration of kind analog, they could
 be met only on drawn blocks.
+
+The local ``.ci/run`` of commit 2a01f6e (fresh clone, started 15:33 UTC, nothing else on the machine) had the own rows
+in signoff/pairs.toml, and so ran 14 simulations at once for its first 45 minutes. Its checks of
+signoff/thefloatcdc.toml took 6141 s (spec 5285 s, faults 856 s); signoff/pairs.toml ended SIGNOFF FAIL on its own
+rows, as described above. The wall time of each bench's runs, from the first and last files of each run folder, is
+below; a run's CPU is its wall time times its share of a core, which was about 0.57 while 14 simulations ran and
+about 1 after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 26 16
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - modulator, signoff/thefloatcdc.toml
+     - 7
+     - 2,833 s, slow_cold 6 pF
+     - 19,221 s
+   * - modulator, signoff/pairs.toml
+     - 6
+     - 2,830 s, slow_cold code 0
+     - 16,518 s
+   * - calibration
+     - 9
+     - 2,978 s, typical 0 pF
+     - 15,435 s
+   * - model (nominal and ten samples a corner)
+     - 33
+     - 236 s, fast_hot nominal
+     - 3,361 s
+   * - agreement
+     - 3
+     - 456 s, slow_cold
+     - 1,322 s
+   * - agreement, in the two circuit faults
+     - 6
+     - 436 s, fast_hot
+     - 2,566 s
+   * - swap_window, startup, comparator
+     - 9
+     - 135 s, swap_window slow_cold
+     - 1,134 s
+   * - interference, flow, ota1, ota2, loops, logic
+     - 14
+     - 102 s, flow
+     - 354 s
