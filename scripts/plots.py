@@ -106,7 +106,7 @@ def picofarads(text, where):
 def parse_point(name):
     """Corner and conditions of a run folder named as signoff names it (fast_hot_code_10_csig_6p_cstand_2p)."""
     words = name.split("_")
-    keys = ("code", "csig", "cstand", "cpin")
+    keys = ("code", "csig", "cstand", "cpin", "swaprnd")
     starts = [index for index, word in enumerate(words) if word in keys]
     if not starts or starts[0] == 0:
         raise BadRun(f"{name}: not a run folder of a corner and its conditions")
@@ -118,9 +118,9 @@ def parse_point(name):
     for key, value in zip(rest[0::2], rest[1::2]):
         if key not in keys or key in conditions:
             raise BadRun(f"{name}: condition {key!r} unknown or given twice")
-        if key == "code":
+        if key in ("code", "swaprnd"):
             if not value.isdigit():
-                raise BadRun(f"{name}: code {value!r} is not a whole number")
+                raise BadRun(f"{name}: {key} {value!r} is not a whole number")
             conditions[key] = int(value)
         else:
             conditions[key] = picofarads(value, name)

@@ -54,6 +54,8 @@ def test_point_of_a_folder_name():
     assert plots.parse_point("slow_cold_code_10_csig_0.6p_cstand_2.5p") == \
         ("slow_cold", {"code": 10, "csig": 0.6, "cstand": 2.5})
     assert plots.parse_point("typical_csig_600f_cstand_0p") == ("typical", {"csig": 0.6, "cstand": 0.0})
+    assert plots.parse_point("typical_code_10_csig_6p_cstand_2p_swaprnd_1") == \
+        ("typical", {"code": 10, "csig": 6.0, "cstand": 2.0, "swaprnd": 1})
 
 
 @pytest.mark.parametrize("name", ["code_10_csig_6p", "typical_csig_6p_cstand", "typical_csig_6n",

@@ -35,43 +35,59 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The table below is spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 4673e94,
-2026-12-22, on eight cores, 3564 s in all (spec check of thefloatcdc 2823 s, its faults 686 s). Both configurations
-ended SIGNOFF PASS, and the three planted faults of thefloatcdc and the layout fault of integ1 were caught. integ1 is
-simulated from its C-only extraction and every other block from its schematic with estimated wire loads, with the
-logic acting through d_cosim. The model rows come from the Python model (model/floatcdc.py), whose parameters the
-model bench takes from block runs at the same corner (integ1 extracted); the noise of the clocked circuit is an
-estimate from .noise. The agreement row compares the model with the whole converter on transistors, whose density is
-taken from the first integrator's charge balance over 24 cycles. The logic rows come from Icarus and from the kit's
-stock OpenROAD flow. The stretch row of interference rejection is missed and is listed in signoff/pending. CI takes
+The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit a1b141c,
+2026-12-23, on eight cores, 6916 s in all, with the three configurations run side by side (spec check of
+thefloatcdc 5872 s, its faults 1016 s). The three planted faults of thefloatcdc and the layout fault of integ1 were caught. signoff/thefloatcdc.toml ended SIGNOFF PASS,
+signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and signoff/integ1.toml SIGNOFF PASS. integ1 is simulated from its
+C-only extraction and every other block from its schematic with estimated wire loads, with the logic acting through
+d_cosim. The model rows come from the Python model (model/floatcdc.py), whose parameters the model bench takes from
+block runs at the same corner (integ1 extracted); the noise of the clocked circuit is an estimate from .noise. The
+dynamic range is the worst over 13 densities in both swap modes at the worst mismatch sample's OTA1 offset, and the
+interference rejection row is taken with the paired random swap. The agreement row compares the model with the whole
+converter on transistors, whose density is taken from the first integrator's charge balance over 24 cycles. The logic
+rows come from Icarus and from the kit's stock OpenROAD flow. The rows after the locked ones (swap window, periodic
+interference) are the project's own. Every open item is listed in signoff/pending. CI takes
 longer than the specification's 30-minute aim, because the calibration rows run on transistors (CPU budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.1098 | % FS | typical code=10 csig=6p cstand=2p | 0.0218 | 0.1098 | met on the schematic |
+| Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.106 | % FS | typical code=10 csig=3.3p cstand=2p | 0.0218 | 0.106 | met on the schematic |
 | Decimated density error, forced zoom code, 128 cycles | at most 1 | 0.1145 | % FS | fast_hot code=10 csig=6p cstand=2p | 0.0218 | 0.1145 | met on the schematic |
-| Supply power while converting, largest sensor | at most 2 | 0.40138 | mW | typical code=10 csig=6p cstand=2p | 0.40138 | 0.40138 | met on the schematic |
+| Supply power while converting, largest sensor | at most 2 | 0.40171 | mW | typical code=10 csig=6p cstand=2p | 0.40171 | 0.40171 | met on the schematic |
 | Time from reset release to a locked zoom code | at most 250 | 163.99 | us | typical csig=0.6p cstand=0p | 163.99 | 163.99 | met on the schematic |
 | Minimum sensor's density at the locked code | at least 0.02, at most 0.14 | 0.11163 |  | fast_hot csig=0.6p cstand=5p | 0.052676 | 0.11163 | met on the schematic |
 | First-integrator OTA DC gain | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met on the schematic |
 | First-integrator loop phase margin | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met on the schematic |
 | Second-integrator loop phase margin | at least 55 | 78.715 | deg | slow_cold | 78.715 | 83.405 | met on the schematic |
-| Decision time for a 100 uV input of either sign | at most 20 | 2.9094 | ns | slow_cold | 0.87525 | 2.9094 | met on the schematic |
-| Supply ramp to settled integrator common modes | at most 20 | 8.5449 | us | fast_hot | 5.0598 | 8.5449 | met on the schematic |
+| Decision time for a 100 uV input of either sign | at most 20 | 3.123 | ns | slow_cold | 0.97496 | 3.123 | met on the schematic |
+| Supply ramp to settled integrator common modes | at most 20 | 8.5405 | us | fast_hot | 5.0606 | 8.5405 | met on the schematic |
 | Least phase margin of the bias servo and gain-booster loops | at least 55 | 68.29 | deg | fast_hot | 68.29 | 71.699 | met |
-| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 | 105.21 | dB | fast_hot | 105.21 | 106.98 | met on the schematic |
-| Decimated output shift from its value at nominal capacitances | at most 0.2 | 0.0145 | % FS | fast_hot sample 2 | 0.0019 | 0.0145 | met on the schematic |
-| Model against transistors, decimated density | at most 1 | 0.0817 | % FS | fast_hot | 0.0353 | 0.0817 | met on the schematic |
+| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 | 100.62 | dB | typical | 100.62 | 101.65 | met on the schematic |
+| Decimated output shift from its value at nominal capacitances | at most 0.2 | 0.0146 | % FS | fast_hot sample 2 | 0.0019 | 0.0146 | met on the schematic |
+| Model against transistors, decimated density | at most 1 | 0.0849 | % FS | fast_hot | 0.0332 | 0.0849 | met on the schematic |
 | Self-checking calibration bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.88 | ns | typical | 598.88 | 598.88 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.0983 | ns | typical | 0.0983 | 0.0983 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.85 | ns | typical | 598.85 | 598.85 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.0906 | ns | typical | 0.0906 | 0.0906 | met |
 | Routing violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Dynamic range in 1 kHz, stretch | at least 84 | 105.21 | dB | fast_hot | 105.21 | 106.98 | met on the schematic (stretch) |
-| Target-node interference rejection, pair 1% apart | at least 60 | 37.13 | dB | typical | 37.13 | 37.13 | missed on the schematic (stretch) |
+| Dynamic range in 1 kHz, stretch | at least 84 | 100.62 | dB | typical | 100.62 | 101.65 | met on the schematic (stretch) |
+| Target-node interference rejection, pair 1% apart | at least 60 | 60.75 | dB | typical | 60.75 | 60.81 | met on the schematic (stretch) |
+| Decimated density error with the paired random swap, forced zoom code, 128 cycles | at most 1 | 0.0922 | % FS | typical code=10 csig=6p cstand=2p swaprnd=1 | 0.0922 | 0.0922 | met on the schematic |
+| Decimated density error at forced code 0, no standoff, largest sensor | at most 1 | 0.2436 | % FS | fast_hot code=0 csig=6p cstand=0p | 0.1253 | 0.2436 | met on the schematic |
+| Least time from a swap or drive-polarity change at the switches to the P2 falling or P1 rising edge | at least 5 | 8.868 | ns | slow_cold | 8.868 | 9.606 | met on the schematic |
+| Target-node interference rejection, pair 1% apart, periodic swap | at least 60 | 36.6 | dB | typical | 36.6 | 36.6 | missed on the schematic (stretch) |
+
+The sensor, C_fb and zoom pairs are judged in signoff/pairs.toml at code 31 with 6 pF of signal and 5 pF of standoff.
+They are not drawn yet, so that locked row is met on their schematics and stays on the pending list. The same
+configuration holds two own rows on the pairs: the density with the paired random swap at typical, and at code 0 with
+no standoff at slow_cold and fast_hot.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Decimated density error, forced zoom code 31, sensor, C_fb and zoom pairs extracted | at most 1 | 0.1819 | % FS | slow_cold code=31 csig=6p cstand=5p | 0.1156 | 0.1819 | met on the schematic |
 
 The drawn integ1 is judged on its own in signoff/integ1.toml (DRC, LVS, extraction and the OTA1 rows on the extracted
-cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
+cell), with the rows below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,18 +95,6 @@ cell). In the same CI run it ended SIGNOFF PASS, with the rows below.
 | First-integrator loop phase margin, integ1 extracted | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met |
 
 The datasheet (doc/datasheet.rst) gives every row with its margin and source, and its curves, from the same run.
-
-That run predates the paired random swap. The swap circuits, the own rows (density with the paired swap, density at
-code 0, swap window, periodic interference) and signoff/pairs.toml have been run bench by bench outside CI, and their
-figures, each with the tree it ran on, are in signoff/pending, doc/failures.rst and doc/cpu_budget.rst. A local
-`.ci/run` on a fresh clone of commit 6f680da shared the machine with a calibration sweep and ended SIGNOFF FAIL: its
-modulator runs and one calibration run hit the benches' time limits, and the slow_cold agreement deck stopped in the
-supply ramp, which commit 73c0a3b mends (CPU budget, section 5; failures, section 7.5). The rows that ended in that run
-gave a dynamic range of 100.75 dB (worst at typical, over 13 densities in both swap modes), an interference rejection
-of 60.75 dB with the paired swap against 36.6 dB with the periodic one, 0.0922% FS with the paired swap at typical,
-0.1253 and 0.2436% FS at code 0 at slow_cold and fast_hot, a swap window of 8.87 to 9.61 ns, a comparator decision
-time of 3.12 ns at slow_cold, a model agreement of 0.0725 and 0.0850% FS at typical and fast_hot, and the same locked
-codes and densities at eight of the nine calibration points as the table of section 3.
 
 ## 3 Calibration and zoom range
 
