@@ -37,17 +37,19 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit a1b141c,
 2026-12-23, on eight cores, 6916 s in all, with the three configurations run side by side (spec check of
-thefloatcdc 5872 s, its faults 1016 s). The three planted faults of thefloatcdc and the layout fault of integ1 were caught. signoff/thefloatcdc.toml ended SIGNOFF PASS,
-signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and signoff/integ1.toml SIGNOFF PASS. integ1 is simulated from its
-C-only extraction and every other block from its schematic with estimated wire loads, with the logic acting through
-d_cosim. The model rows come from the Python model (model/floatcdc.py), whose parameters the model bench takes from
-block runs at the same corner (integ1 extracted); the noise of the clocked circuit is an estimate from .noise. The
-dynamic range is the worst over 13 densities in both swap modes at the worst mismatch sample's OTA1 offset, and the
-interference rejection row is taken with the paired random swap. The agreement row compares the model with the whole
-converter on transistors, whose density is taken from the first integrator's charge balance over 24 cycles. The logic
-rows come from Icarus and from the kit's stock OpenROAD flow. The rows after the locked ones (swap window, periodic
-interference) are the project's own. Every open item is listed in signoff/pending. CI takes
-longer than the specification's 30-minute aim, because the calibration rows run on transistors (CPU budget).
+thefloatcdc 5872 s, its faults 1016 s). The three planted faults of thefloatcdc and the layout fault of integ1 were
+caught. signoff/thefloatcdc.toml ended SIGNOFF PASS, signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and
+signoff/integ1.toml SIGNOFF PASS. integ1 is simulated from its C-only extraction and every other block from its
+schematic with estimated wire loads, with the logic acting through d_cosim. The model rows come from the Python model
+(model/floatcdc.py), whose parameters the model bench takes from block runs at the same corner (integ1 extracted); the
+noise of the clocked circuit is an estimate from .noise. The dynamic range is the worst over 13 densities in both swap
+modes at the worst mismatch sample's OTA1 offset, and the interference rejection row is taken with the paired random
+swap. The agreement row compares the model with the whole converter on transistors, whose density is taken from the
+first integrator's charge balance over 24 cycles. The logic rows come from Icarus and from the kit's stock OpenROAD
+flow. The rows after the locked ones (density with the paired swap, density at code 0, swap window, periodic
+interference) are the project's own. Every open item is listed in signoff/pending. CI takes longer than the
+specification's 30-minute aim, because the calibration rows run on transistors, and longer than the 80 minutes
+planned for it (CPU budget, section 7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,9 +80,7 @@ longer than the specification's 30-minute aim, because the calibration rows run 
 | Target-node interference rejection, pair 1% apart, periodic swap | at least 60 | 36.6 | dB | typical | 36.6 | 36.6 | missed on the schematic (stretch) |
 
 The sensor, C_fb and zoom pairs are judged in signoff/pairs.toml at code 31 with 6 pF of signal and 5 pF of standoff.
-They are not drawn yet, so that locked row is met on their schematics and stays on the pending list. The same
-configuration holds two own rows on the pairs: the density with the paired random swap at typical, and at code 0 with
-no standoff at slow_cold and fast_hot.
+They are not drawn yet, so that locked row is met on their schematics and stays on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
