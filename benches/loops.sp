@@ -1,4 +1,4 @@
-loops bench: PB1 servo and the four gain boosters, each broken at its output
+loops bench: PB1 servo with the converter's loads, and the four gain boosters
 * ------------------------------------------------------------------
 * loops.sp  local loops of the bias and both OTAs
 * ------------------------------------------------------------------
@@ -10,21 +10,89 @@ loops bench: PB1 servo and the four gain boosters, each broken at its output
 .include ../circuits/integ2.spice
 
 * ------------------------------------------------------------------
-* Supply and reference
+* Supply and references
 * ------------------------------------------------------------------
 
 VDD  vdd 0 {vdd}
 IREF vdd iref 10u
 RREF vdd iref 10Meg
 XMCD icmp icmp 0 0 sg13_lv_nmos w=4u l=1u              $ comparator input diode
+ISRF vdd irs 10u
+RSRF vdd irs 10Meg
+XSCD ics ics 0 0 sg13_lv_nmos w=4u l=1u                $ comparator input diode
 
 * ------------------------------------------------------------------
-* Bias, servo broken at its output
+* PB1 servo, broken at the gate of XA1
 * ------------------------------------------------------------------
 
-XREF iref vcm pb2 nb1 nb2 icmp n0 vdd 0 bias_ref
-XREP ro   pb1 pb2 nb1 nb2 vcm vdd 0 bias_replica
-XSRV ro   vcm sv  n0  vdd 0 bias_servo
+* Every path of the servo loop, through the replica and through XCM,
+* reaches the servo at the gate of XA1 and nowhere else. PB1 carries
+* what it carries in the converter: both integrators whole, integ1 as
+* drawn, in P1 of state A with CMRST low.
+XSRF irs  vcs pb2s nb1s nb2s ics n0s vdd 0 bias_ref
+XSRP ros  pb1s pb2s nb1s nb2s vcs vdd 0 bias_replica
+XSSV sns  ros vcs pb1s n0s vdd 0 bias_servo
+
+XSI1 s1a s1b x1p x1n x1p x1n 0 k1 k1b k2 k2b ca cab cb cbb rst rstb vcs pb1s pb2s nb1s nb2s vdd 0
++ integ1
+XSI2 x1p x1n x2p x2n x2p x2n 0 k1 k1b k2 k2b ca cab cb cbb rst rstb vcs pb1s pb2s nb1s nb2s vdd 0
++ integ2
+
+* static P1 in state A through 100 ohm
+VK1   k1s   0 {vdd}
+VK1B  k1bs  0 0
+VK2   k2s   0 0
+VK2B  k2bs  0 {vdd}
+VCA   cas   0 {vdd}
+VCAB  cabs  0 0
+VCB   cbs   0 0
+VCBB  cbbs  0 {vdd}
+VRST  rsts  0 0
+VRSTB rstbs 0 {vdd}
+RK1   k1s   k1    100
+RK1B  k1bs  k1b   100
+RK2   k2s   k2    100
+RK2B  k2bs  k2b   100
+RCA   cas   ca    100
+RCAB  cabs  cab   100
+RCB   cbs   cb    100
+RCBB  cbbs  cbb   100
+RRST  rsts  rst   100
+RRSTB rstbs rstb  100
+
+* summing nodes: electrode and zoom through their T-switches, wire
+RS1A s1a e1a 1k
+CS1A e1a 0   19.2p                         $ electrode 13 pF and zoom 6.2 pF
+RS1B s1b e1b 1k
+CS1B e1b 0   19.2p
+CW1A s1a 0   0.05p
+CW1B s1b 0   0.05p
+
+* outputs: adder and wire
+CX1P x1p 0   1.03p
+CX1N x1n 0   1.03p
+CX2P x2p 0   0.52p
+CX2N x2n 0   0.52p
+
+* The summing nodes and the CMFB nodes have no DC path in a static
+* phase. These inductors give them the one they have on average in
+* operation (C_int across each OTA, CMC at PB1 when the outputs sit at
+* VCM) and are open at every frequency of the loop.
+LS1A s1a     x1p  1e12
+LS1B s1b     x1n  1e12
+LS2A xsi2.sp x2p  1e12
+LS2B xsi2.sn x2n  1e12
+LC1  xsi1.cmc pb1s 1e12
+LC2  xsi2.cmc pb1s 1e12
+
+* At slow_cold the operating point is found only from outputs near VCM
+.nodeset v(ros)={vdd/2} v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
+
+* ------------------------------------------------------------------
+* Bias of the booster loops
+* ------------------------------------------------------------------
+
+XBIA iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 
 * ------------------------------------------------------------------
 * First-integrator OTA, boosters broken at their outputs
@@ -79,8 +147,8 @@ LD2N sn  o2n 1e12
 * Middlebrook injection at each break, driver side first: a series
 * voltage source and a shunt current source, one AC run each, every
 * other source at zero
-VJ1 j1 sv  DC 0 AC 0
-VM1 j1 pb1 0
+VJ1 j1 ros DC 0 AC 0
+VM1 j1 sns 0
 IJ1 0  j1  DC 0 AC 0
 VJ2 j2 b1p DC 0 AC 0
 VM2 j2 g1p 0
@@ -98,11 +166,14 @@ IJ5 0  j5  DC 0 AC 0
 .control
 set noaskquit
 op
-let pb1_v = v(pb1)
+let pb1_v = v(pb1s)
 let fold1_v = v(f1p)
 let fold2_v = v(f2p)
 let out1_cm_error_mv = 1000*((v(o1p)+v(o1n))/2-v(vcm))
-print pb1_v fold1_v fold2_v out1_cm_error_mv
+let x1_cm_error_mv = 1000*((v(x1p)+v(x1n))/2-v(vcs))
+let x2_cm_error_mv = 1000*((v(x2p)+v(x2n))/2-v(vcs))
+let x1_diff_mv = 1000*(v(x1p)-v(x1n))
+print pb1_v fold1_v fold2_v out1_cm_error_mv x1_cm_error_mv x2_cm_error_mv x1_diff_mv
 
 * one loop at a time; the worst is kept in a shell variable, because
 * every ac run starts a new plot
@@ -112,7 +183,7 @@ foreach n 1 2 3 4 5
   alter vj$n acmag = 1
   ac dec 20 1 10g
   if $n = 1
-    let tv = -v(sv)/v(j1)
+    let tv = -v(ros)/v(j1)
   end
   if $n = 2
     let tv = -v(b1p)/v(j2)

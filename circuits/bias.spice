@@ -42,10 +42,12 @@ XRPC  RO   PB2  rp  VDD sg13_lv_pmos w=20u  l=0.5u ng=2    $ cascode unit x2
 XRL   rp   PB1  VDD VDD sg13_lv_pmos w=40u  l=1u   ng=4    $ source unit x4, load copy
 .ends bias_replica
 
-* servo amplifier, Miller-compensated across the copy
-.subckt bias_servo RO VCM PB1 N0 VDD VSS
+* servo amplifier, Miller-compensated across the copy; SENSE is the
+* gate of XA1, joined to RO in bias, so that the loops bench can break
+* the loop at the one point that every path of it passes
+.subckt bias_servo SENSE RO VCM PB1 N0 VDD VSS
 XAT   at   N0   VSS VSS sg13_lv_nmos w=3u   l=2u           $ sink unit x1, 2.5 uA
-XA1   ad   RO   at  VSS sg13_lv_nmos w=4u   l=1u           $ weak inversion, low offset
+XA1   ad   SENSE at VSS sg13_lv_nmos w=4u   l=1u           $ weak inversion, low offset
 XA2   PB1  VCM  at  VSS sg13_lv_nmos w=4u   l=1u           $ as XA1
 XA3   ad   ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ long load against offset
 XA4   PB1  ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ as XA3
@@ -122,10 +124,8 @@ XCV   VCM  VSS  cap_cmim w=57.7u l=57.7u                 $ 5 pF, holds VCM again
 * Bias generator
 * ------------------------------------------------------------------
 
-* the PB1 servo is a subcircuit of its own so that the loops bench can
-* break it at its output
 .subckt bias IREF VCM PB1 PB2 NB1 NB2 ICMP VDD VSS
 XREF  IREF VCM PB2 NB1 NB2 ICMP n0 VDD VSS bias_ref
 XREP  ro   PB1 PB2 NB1 NB2 VCM VDD VSS bias_replica
-XSRV  ro   VCM PB1 n0  VDD VSS bias_servo
+XSRV  ro   ro  VCM PB1 n0  VDD VSS bias_servo
 .ends bias
