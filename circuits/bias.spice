@@ -51,7 +51,10 @@ XA1   ad   SENSE at VSS sg13_lv_nmos w=4u   l=1u           $ weak inversion, low
 XA2   PB1  VCM  at  VSS sg13_lv_nmos w=4u   l=1u           $ as XA1
 XA3   ad   ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ long load against offset
 XA4   PB1  ad   VDD VDD sg13_lv_pmos w=4u   l=2u           $ as XA3
-XCM   RO   PB1  cap_cmim w=36.5u l=36.5u                   $ 2 pF, settles the servo in 0.1 us
+* PB1 carries the tails and refresh capacitors of both OTAs, which put
+* the servo's second pole near 2 MHz. XRZ puts the Miller zero under it.
+XRZ   RO   cz   VSS rppd w=0.5u l=19u                      $ about 10 kohm, zero near the PB1 pole
+XCM   cz   PB1  cap_cmim w=44.7u l=44.7u                   $ 3 pF, crossing near 1.4 MHz
 .ends bias_servo
 
 * references, mirrors and VCM
