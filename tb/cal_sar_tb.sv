@@ -102,6 +102,32 @@ module cal_sar_tb;
         .swap_after  (cold_swap_after)
     );
 
+    // A fourth instance sees RSTN fall and rise with no clock edge between,
+    // as when the phases start only after release.
+    logic       late_clk   = 1'b0;
+    logic       late_rst_n = 1'b1;
+    wire  [4:0] late_zoom;
+    wire        late_int_rst;
+    wire        late_done;
+    wire        late_swap_random;
+    wire        late_swap_next;
+    wire        late_swap_after;
+
+    cal_sar late (
+        .clk         (late_clk),
+        .rst_n       (late_rst_n),
+        .bit_in      (1'b0),
+        .force_en    (1'b0),
+        .force_code  (5'd0),
+        .swaprnd     (1'b1),
+        .zoom        (late_zoom),
+        .int_rst     (late_int_rst),
+        .done        (late_done),
+        .swap_random (late_swap_random),
+        .swap_next   (late_swap_next),
+        .swap_after  (late_swap_after)
+    );
+
     int failures        = 0;
     int unknown_outputs = 0;
     int errors          = 0;
@@ -162,18 +188,15 @@ module cal_sar_tb;
             $display("miss: swap_random moved at %0t ns with RSTN high", $realtime);
         end
 
-    // The mode flop has no reset, so it is known only from the first edge in reset.
-    bit mode_loaded = 1'b0;
-
     // Icarus returns 1 from $isunknown of a concatenation, so reduce instead.
     function automatic bit unknown(input logic [9:0] value);
         return (^value) === 1'bx;
     endfunction
 
     function automatic bit outputs_unknown();
-        return unknown({zoom, int_rst, done, swap_next, swap_after, mode_loaded ? swap_random : 1'b0})
-            || unknown({forced_zoom, forced_int_rst, forced_done, forced_swap_next, forced_swap_after,
-                        mode_loaded ? forced_swap_random : 1'b0});
+        return unknown({zoom, int_rst, done, swap_random, swap_next, swap_after})
+            || unknown({forced_zoom, forced_int_rst, forced_done, forced_swap_random, forced_swap_next,
+                        forced_swap_after});
     endfunction
 
     // Outputs are checked 1 ps after they move, once every delta of the step has settled.
@@ -233,7 +256,6 @@ module cal_sar_tb;
         in_reset = (rst_n !== 1'b1);
         #1;
         if (in_reset) begin
-            mode_loaded = 1'b1;
             swap_edge = 0;
             observed_pairs = 0;
             if (swap_next !== 1'b0 || swap_after !== 1'b1)
@@ -512,6 +534,41 @@ module cal_sar_tb;
     endtask
 
     // ------------------------------------------------------------------
+    // Release without a clock edge in reset
+    // ------------------------------------------------------------------
+
+    // RSTN is low from 0.1 to 2.1 us and P2 starts after it; every
+    // output, the swap mode among them, is checked at each P1 of 200 cycles.
+    bit late_finished = 1'b0;
+
+    initial begin : release_without_clock
+        int late_misses;
+        int late_unknown;
+        late_misses = 0;
+        late_unknown = 0;
+        #100 late_rst_n = 1'b0;
+        #2000 late_rst_n = 1'b1;
+        repeat (200) begin
+            #10;
+            if (unknown({late_zoom, late_int_rst, late_done, late_swap_random, late_swap_next, late_swap_after}))
+                late_unknown++;
+            if (late_swap_random !== 1'b1)
+                late_misses++;
+            #495 late_clk = 1'b1;
+            #485 late_clk = 1'b0;
+            #10;
+        end
+        if (late_unknown != 0 || late_misses != 0)
+            $display("miss: release without a clock edge: %0d of 200 cycles with an unknown output, swap mode wrong in %0d",
+                     late_unknown, late_misses);
+        $display("case %-22s %s", "release_without_clock", (late_unknown == 0 && late_misses == 0) ? "pass" : "FAIL");
+        if (late_unknown != 0 || late_misses != 0)
+            failures++;
+        unknown_outputs += late_unknown;
+        late_finished = 1'b1;
+    end
+
+    // ------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------
 
@@ -770,6 +827,7 @@ module cal_sar_tb;
         errors = stray_moves;
         verdict("output_edges");
 
+        wait (late_finished);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
