@@ -125,10 +125,11 @@ module cal_sar (
     // Paired swap sequence
     // ------------------------------------------------------------------
 
-    // The mode flop has no reset, so it loads SWAPRND at every edge in reset and holds after release.
-    always_ff @(negedge clk)
+    // The mode latch is open while RSTN is low, so the mode is known from
+    // reset on without a clock edge, and holds from RSTN rising.
+    always_latch
         if (!rst_n)
-            swap_random <= swaprnd;
+            swap_random = swaprnd;
 
     // A zero state reloads the seed, so the LFSR can never stick.
     assign lfsr_next = (lfsr == '0) ? LFSR_SEED
