@@ -300,3 +300,41 @@ and the results are listed in the table below.
 Every row is met at every crossing. The OTA1 gain at the peak swing stays under the 70 dB design budget at 1.08 V and
 105 C, where the cascodes are about 22 mV out of saturation, and is on the pending list. The integ2 tail margin is now
 above its 50 mV budget at slow_cold_bcs.
+
+7 Runs after the servo compensation
+===================================
+
+The loops bench now breaks the PB1 servo at the gate of XA1 with both integrators on PB1, and the servo has about
+10 kohm in series with a 3 pF Miller capacitor (failures, section 2.11). The loops and startup benches were run again at
+every crossing on the tree of commit 8d2436e, with integ1 extracted, as
+
+    signoff sim sweeps/crossings.toml BENCH --corner CROSSING
+
+and the results are listed in the table below. They replace the loops and startup rows of sections 3 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - slow_hot_low
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - loops servo_margin_deg
+     - 75.1
+     - 68.7
+     - 77.0
+     - 74.0
+   * - loops phase_margin_deg
+     - 73.1
+     - 68.7
+     - 70.2
+     - 72.1
+   * - startup settle_us
+     - 6.03
+     - 7.55
+     - 5.07
+     - 9.05
+
+Both rows are met at every crossing.

@@ -89,12 +89,13 @@ The pins of the top cell ``floatcdc`` (circuits/floatcdc.spice) are listed in th
    * - SWAPRND
      - input
      - swap mode, low for the periodic swap that follows PCH, high for the paired random swap of the calibration
-       logic; read while RSTN is low and ignored while it is high
+       logic; a latch in the logic follows it while RSTN is low, with or without a clock, and holds it from the
+       rising edge of RSTN, so a change while RSTN is high is ignored until the next reset
    * - RSTN
      - input
      - reset, active low; the calibration starts when it is released. While it is low the integrators are held in
-       reset without a clock, and the swap flip-flops pass the logic's reset state, so RSTN low through the supply ramp
-       brings the converter up in a known state
+       reset, the swap mode follows SWAPRND and the swap flip-flops pass the logic's reset state, all without a clock,
+       so RSTN low through the supply ramp brings the converter up in a known state
    * - FORCE
      - input
      - high to take the zoom code from FCODE[4:0] in place of the calibration
@@ -204,6 +205,12 @@ whose bench simulates a cell from its schematic is marked schematic even where i
 netlists marks a bench that instantiates none of the converter's cells whole (the loops bench drives sub-blocks of the
 bias and OTA schematics), and the logic rows come from RTL in Icarus and from the OpenROAD flow. The table is written by
 ``scripts/datasheet_table.py``, and rows that were not measured are listed as such.
+
+The density rows take one sinc3 output of three 43-bit boxcars (127 taps) over the last 127 of the 128 bits counted
+after the power-up reset (``scripts/density.py``). A plain count of the ones of the 128 bits is not accurate enough for
+the 1% row. The first-integrator loop phase margin is taken with 13 pF of electrode and 6.2 pF of zoom capacitance on
+each summing node in P1, the heaviest input load that the ranges allow. A smaller sensor gives a larger feedback factor
+and less margin.
 
 .. include:: datasheet_table.rst
 
@@ -353,7 +360,8 @@ follows PCH and alternates every cycle. With SWAPRND high the calibration logic 
 order within each pair of cycles, so every pair holds one cycle in each state and the OTA1 offset still cancels
 every two cycles. The logic gives the swap state of the next cycle and of the one after it, because the sensor and
 zoom pairs are driven in P2 with the state of the cycle that follows. The phases block captures both at the PCH edge.
-SWAPRND is read while RSTN is low, and a change while RSTN is high is ignored until the next reset.
+The swap mode follows SWAPRND while RSTN is low, without a clock edge, and is held from the rising edge of RSTN, so a
+change while RSTN is high is ignored until the next reset.
 
 The swap and drive-polarity changes must keep at least 5 ns from the P2 falling and P1 rising edges at the switches.
 The swap_window testbench measures that margin in every cycle of a short converter run in the random mode.
@@ -372,8 +380,9 @@ the trim of the pair mismatch is meant to give.
 
 Besides the sign-off corners, each block's shortest bench was run once at the four crossings that the specification's
 ranges allow, outside CI. The table below gives the rows from the runs on the tree of commit 9426e5b (thefloatcdc corner
-crossings, section 6) and the comparator delay from the runs on the tree of commit d912c1a (the same document, section
-3). integ1 is extracted and every other block is a schematic.
+crossings, section 6), the comparator delay from the runs on the tree of commit d912c1a (the same document, section
+3), and the loops and startup rows from the runs on the tree of commit 8d2436e (the same document, section 7). integ1
+is extracted and every other block is a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -405,16 +414,22 @@ crossings, section 6) and the comparator delay from the runs on the tree of comm
      - 81.9
    * - startup settle_us
      - ≤ 20 us
-     - 6.05
-     - 7.56
+     - 6.03
+     - 7.55
      - 5.07
-     - 9.06
+     - 9.05
    * - loops phase_margin_deg
      - ≥ 55 deg
      - 73.1
-     - 69.4
-     - 69.8
+     - 68.7
+     - 70.2
      - 72.1
+   * - loops servo_margin_deg
+     - ≥ 55 deg
+     - 75.1
+     - 68.7
+     - 77.0
+     - 74.0
    * - comparator delay_ns
      - ≤ 20 ns
      - 2.23
@@ -516,6 +531,18 @@ Its ports are listed in the table below.
      - output
      - DONE
      - locked code
+   * - swaprnd
+     - input
+     - SWAPRND
+     - swap mode
+   * - swap_random
+     - output
+     - swap mode to the phases block
+     - latch, open while rst_n is low, so the mode is known in reset without a clock edge
+   * - swap_next, swap_after
+     - output
+     - swap states to the phases block
+     - swap state of the next cycle and of the one after it, 0 and 1 in reset
 
 The logic is checked by a self-checking Icarus testbench around a converter model, which also fails on any unknown
 output after reset, and is taken through the kit's stock OpenROAD flow by ``scripts/flow.sh``. The flow is timed at the

@@ -196,3 +196,20 @@ specification, and those marked "third round" from a reading of the modes added 
      - The decimator's phase is aligned so that a word ends on the 127th counted bit, and two words are dropped after
        a restart.
      - not built yet: the synthesisable decimator is still to come and stands in signoff/pending
+   * - S3
+     - Broken at its output, where XCM closed a second path, the PB1 servo read 68 deg; broken at the gate of XA1,
+       49 deg at fast_hot.
+     - major
+     - About 10 kohm in series with a 3 pF XCM.
+     - loops bench, own row servo_margin, in CI
+   * - S4
+     - After a reset without a P2 edge the swap mode stayed unknown, so SWAPRND was ignored.
+     - minor
+     - swap_random is a latch open while RSTN is low.
+     - logic testbench, case release_without_clock
+   * - S5
+     - The documents gave neither the OTA1 margin's input load, nor the density rows' decimator, nor the converter
+       decks' simulator settings.
+     - minor
+     - Stated in datasheet section 4 and README sections 2 and 5.
+     - documents only

@@ -137,6 +137,26 @@ the entry says otherwise.
    fingers of each PCell are now merged back into one multi-finger device (69 MOS), which signoff checks against the
    schematic, and the same check takes 46 s.
 
+2.11 PB1 servo margin read through a second path
+   The loops bench broke the PB1 servo between its output and PB1, with XCM on the servo side, so XCM still joined the
+   servo output to RO and the gate of XA1, a second and positive path that the break left closed, and the bench's CMC
+   nodes sat on PB1. It read 72.12 deg at typical and 68.29 deg at fast_hot (tree of commit a749288). Broken at the gate
+   of XA1, the one point that every path of the loop passes, with both integrators whole on PB1 as in the converter
+   (integ1 extracted, CMRST low, static P1), the servo gave 51.07, 48.96 and 60.19 deg at typical, fast_hot and
+   slow_cold (tree of commit 848549e), against the specification's 55 deg. The OTA tails and refresh capacitors on PB1
+   put the servo's second pole near 2 MHz, where the loop crossed. A 3 pF XCM alone gave 56.6 deg at fast_hot, 4 pF
+   61.5 deg, and 2 pF with 20 kohm 69.4 deg at fast_hot but 93.0 deg at slow_cold. The servo now has about 10 kohm of
+   rppd in series with a 3 pF XCM: 73.10, 68.17 and 83.30 deg at typical, fast_hot and slow_cold, 70.46 deg at ff,
+   1.32 V, −40 C, bcs and 75.12 deg at ss, 1.08 V, 105 C, wcs (signoff sim on the tree of commit 936b692). The new
+   deck's operating point at slow_cold is found only from a .nodeset of the outputs at VCM.
+
+   The closed loop was checked with a step of 20 nA into RO, in the deck that signoff sim wrote at typical and
+   fast_hot, run by ngspice alone with 1 Gohm in place of each 1e12 H DC path (with the inductors the transient stopped
+   at its first time point). The old servo (tree of commit 848549e) overshot by 39% and 42% and rang at about 2.5 MHz,
+   each extremum 4.6 to 5.3 times smaller than the one before. The new one (tree of commit 936b692) peaks 26% and 29%
+   above its final value at 124 to 139 ns, from the charge that the step pushes through XRZ and XCM, and its next
+   extremum is under 0.3% of the step.
+
 3 Comparator and adder
 ======================
 
@@ -244,6 +264,16 @@ the entry says otherwise.
    miss as "error: ...", a word that marks a run as broken, so the bench gave no figure instead of failures = 1. The
    testbench now prints misses as "miss: ...". With the patch applied it prints failures = 1 and exits 0, and without
    it failures = 0.
+
+4.4 Swap mode unknown after a reset without a clock edge
+   The swap-mode flip-flop had no reset and loaded SWAPRND only at a P2 falling edge while RSTN was low. A reset with
+   the phases stopped left swap_random unknown in Icarus, and at SMODE through the bridge, so SWAPRND was ignored. The
+   testbench had masked swap_random until the first edge in reset, and ran P2 in every reset. Its case
+   release_without_clock now lets RSTN fall and rise with no edge between and checks every output for 200 cycles; the
+   old logic failed it in all 200 (unknown_outputs = 205 with the mask removed). swap_random is now a latch that is
+   open while RSTN is low, so it follows SWAPRND without a clock and holds from RSTN rising, the same mode at every
+   edge as the flip-flop gave when P2 ran. The flow maps it to sg13g2_dllrq_1. An initialiser of 0 on RSTN gives
+   Icarus no falling edge, so the case starts with RSTN high.
 
 5 Benches
 =========

@@ -130,10 +130,11 @@ The two integration capacitors swap sides between cycles, so the OTA1 offset and
 SWAPRND selects the swap order. Low, the swap follows PCH and alternates every cycle. High, a 15-bit LFSR in the
 calibration logic (x^15 + x^14 + 1, seed 5A3C hex) chooses the order within each pair of cycles, so the offset still
 cancels every two cycles while target-node interference near half the clock is spread instead of being moved into the
-band. SWAPRND is read while RSTN is low. The swap and the electrode drive polarity change only at the PCH edge in both
-modes, and the swap_window row holds them at least 5 ns from the P2 and P1 edges at the switches. While RSTN is low
-the swap flip-flops pass the logic's reset state and the integrators are held in reset without a clock, so holding
-RSTN low through the supply ramp brings the converter up in a known state.
+band. A latch in the logic follows SWAPRND while RSTN is low, with or without a clock, and holds it from RSTN rising.
+The swap and the electrode drive polarity change only at the PCH edge in both modes, and the swap_window row holds
+them at least 5 ns from the P2 and P1 edges at the switches. While RSTN is low the swap flip-flops pass the logic's
+reset state and the integrators are held in reset without a clock, so holding RSTN low through the supply ramp brings
+the converter up in a known state.
 
 ## 5 Use
 
@@ -145,7 +146,23 @@ On a machine with the tools of section 6:
 `make demo` runs the calibration bench and then the modulator bench with the locked code forced, and prints
 `locked_code`, `density`, `density_expected` and `density_error_pct`. It says what each deck is before it starts it, and
 takes about half an hour of one core. Other sensors are given as
-`CSIG=6p CSTAND=1p make demo`. Longer sweeps run outside CI and their results are recorded in doc/:
+`CSIG=6p CSTAND=1p make demo`.
+
+A top level that simulates the whole converter runs through only with the simulator settings of the converter decks,
+listed in the table below. With plain pulse edges and ngspice's usual step control, converter runs stopped with
+"Timestep too small" at the P2 and PL edges (failures, sections 1.2 and 1.8).
+
+| Setting | Value | Where it is set |
+|---|---|---|
+| integration | gear (`method=gear`) | `[spice]` of signoff/thefloatcdc.toml |
+| reltol | 3e-4 | `[spice]` of signoff/thefloatcdc.toml |
+| xtrtol | 7 (`set xtrtol=7` before the run) | `[spice]` of signoff/thefloatcdc.toml |
+| chgtol | 1e-13 | benches/harness.spice |
+| largest step | 5 ns (`.tran 10n 136u 0 5n`) | each converter deck |
+| P1, P2, PL and PCH sources | PWL with vertices through each 1 ns edge and 2.5 ns after it, every 0.1 ns from the middle of the PL rising edge and then every 0.25 ns for 4 ns | benches/harness.spice |
+| supply ramp | 2 us, with a 0 V PWL source whose vertices every 2 ns from 0.4 us to 1.6 us are breakpoints | benches/harness.spice, written by scripts/ramp_vertices.py |
+
+Longer sweeps run outside CI and their results are recorded in doc/:
 
 | Target or command | What it runs | Record |
 |---|---|---|
