@@ -98,8 +98,7 @@ XBIA iref vcm pb1 pb2 nb1 nb2 icmp vdd 0 bias
 * First-integrator OTA, boosters broken at their outputs
 * ------------------------------------------------------------------
 
-* CMC held at PB1 as CMRST holds it in the OTA decks; that puts the load
-* gates on PB1 too, which can only lower the servo's margin
+* CMC held at PB1 as CMRST holds it in the OTA decks
 XO1  sa sb o1p o1n pb1 f1p f1n g1p g1n pb1 pb2 nb1 vdd 0 integ1_ota
 XB1P f1p nb2 b1p pb1 vdd 0 integ1_boost
 XB1N f1n nb2 b1n pb1 vdd 0 integ1_boost
