@@ -660,3 +660,50 @@ about 1 after.
      - 14
      - 102 s, flow
      - 354 s
+
+8 CI run of commit 8d2436e
+==========================
+
+The local ``.ci/run`` of commit 8d2436e (fresh clone, started 06:39 UTC on 2026-12-24, nothing else on the machine but
+eight short loops and startup runs in its first hour) passed in 6799 s. The checks of signoff/thefloatcdc.toml took
+5804 s for the spec and 965 s for the faults, and signoff/pairs.toml 2129 s for its spec. The loops bench now holds
+both integrators whole on PB1 for the servo loop, which took its three runs from 13 s to 97 s. The wall time of each
+bench's runs, from the first and last files of each run folder, is below. The fault runs work in copies of the project
+whose folders were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 26 16
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - modulator, signoff/thefloatcdc.toml
+     - 10
+     - 2,107 s
+     - 17,923 s
+   * - modulator, signoff/pairs.toml
+     - 3
+     - 2,124 s
+     - 6,133 s
+   * - calibration
+     - 9
+     - 2,322 s
+     - 16,537 s
+   * - model (nominal and ten samples a corner)
+     - 33
+     - 247 s
+     - 3,466 s
+   * - agreement
+     - 3
+     - 528 s
+     - 1,554 s
+   * - comparator, startup, swap_window
+     - 9
+     - 161 s, startup
+     - 1,392 s
+   * - interference, integ1 ota1, loops, flow, ota1, ota2, logic
+     - 17
+     - 90 s, flow
+     - 556 s

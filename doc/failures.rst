@@ -147,7 +147,8 @@ the entry says otherwise.
    put the servo's second pole near 2 MHz, where the loop crossed. A 3 pF XCM alone gave 56.6 deg at fast_hot, 4 pF
    61.5 deg, and 2 pF with 20 kohm 69.4 deg at fast_hot but 93.0 deg at slow_cold. The servo now has about 10 kohm of
    rppd in series with a 3 pF XCM: 73.10, 68.17 and 83.30 deg at typical, fast_hot and slow_cold, 70.46 deg at ff,
-   1.32 V, −40 C, bcs and 75.12 deg at ss, 1.08 V, 105 C, wcs (signoff sim on the tree of commit 936b692). The new
+   1.32 V, −40 C, bcs and 75.12 deg at ss, 1.08 V, 105 C, wcs (signoff sim on the tree of commit 936b692), and the
+   same three corners in the local CI run of commit 8d2436e, with start-up at 8.05 us at worst. The new
    deck's operating point at slow_cold is found only from a .nodeset of the outputs at VCM.
 
    The closed loop was checked with a step of 20 nA into RO, in the deck that signoff sim wrote at typical and

@@ -35,47 +35,51 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit a1b141c,
-2026-12-23, on eight cores, 6916 s in all, with the three configurations run side by side (spec check of
-thefloatcdc 5872 s, its faults 1016 s). The three planted faults of thefloatcdc and the layout fault of integ1 were
-caught. signoff/thefloatcdc.toml ended SIGNOFF PASS, signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and
+The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 8d2436e, 2026-12-24,
+on eight cores, 6799 s in all, with the three configurations run side by side (spec check of thefloatcdc 5804 s, its
+faults 965 s). The three planted faults of thefloatcdc and the layout fault of integ1 were caught.
+signoff/thefloatcdc.toml ended SIGNOFF PASS, signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and
 signoff/integ1.toml SIGNOFF PASS. integ1 is simulated from its C-only extraction and every other block from its
 schematic with estimated wire loads, with the logic acting through d_cosim. The model rows come from the Python model
 (model/floatcdc.py), whose parameters the model bench takes from block runs at the same corner (integ1 extracted); the
 noise of the clocked circuit is an estimate from .noise. The dynamic range is the worst over 13 densities in both swap
 modes at the worst mismatch sample's OTA1 offset, and the interference rejection row is taken with the paired random
 swap. The agreement row compares the model with the whole converter on transistors, whose density is taken from the
-first integrator's charge balance over 24 cycles. The logic rows come from Icarus and from the kit's stock OpenROAD
-flow. The rows after the locked ones (density with the paired swap, density at code 0, swap window, periodic
-interference) are the project's own. Every open item is listed in signoff/pending. CI takes longer than the
-specification's 30-minute aim, because the calibration rows run on transistors, and longer than the 80 minutes
-planned for it (CPU budget, section 7).
+first integrator's charge balance over 24 cycles. The density rows take one sinc3 output of three 43-bit boxcars (127
+taps) over the counted bits, and the OTA1 phase margin is taken with 13 pF of electrode and 6.2 pF of zoom on each
+summing node, so a smaller sensor leaves less margin. The loops row is the least of the PB1 servo, broken at the gate
+of XA1 with both integrators on PB1, and the four gain boosters. The logic rows come from Icarus and from the kit's
+stock OpenROAD flow. The rows after the locked ones (density with the paired swap, density at code 0, servo margin,
+swap window, periodic interference) are the project's own. Every open item is listed in signoff/pending. CI takes
+longer than the specification's 30-minute aim, because the calibration rows run on transistors, and longer than the 80
+minutes planned for it (CPU budget, section 7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Decimated density error, forced zoom code, 128 cycles, typical | at most 1 | 0.106 | % FS | typical code=10 csig=3.3p cstand=2p | 0.0218 | 0.106 | met on the schematic |
 | Decimated density error, forced zoom code, 128 cycles | at most 1 | 0.1145 | % FS | fast_hot code=10 csig=6p cstand=2p | 0.0218 | 0.1145 | met on the schematic |
-| Supply power while converting, largest sensor | at most 2 | 0.40171 | mW | typical code=10 csig=6p cstand=2p | 0.40171 | 0.40171 | met on the schematic |
+| Supply power while converting, largest sensor | at most 2 | 0.40179 | mW | typical code=10 csig=6p cstand=2p | 0.40179 | 0.40179 | met on the schematic |
 | Time from reset release to a locked zoom code | at most 250 | 163.99 | us | typical csig=0.6p cstand=0p | 163.99 | 163.99 | met on the schematic |
 | Minimum sensor's density at the locked code | at least 0.02, at most 0.14 | 0.11163 |  | fast_hot csig=0.6p cstand=5p | 0.052676 | 0.11163 | met on the schematic |
 | First-integrator OTA DC gain | at least 60 | 74.129 | dB | fast_hot | 74.129 | 76.776 | met on the schematic |
 | First-integrator loop phase margin | at least 55 | 86.184 | deg | slow_cold | 86.184 | 97.168 | met on the schematic |
 | Second-integrator loop phase margin | at least 55 | 78.715 | deg | slow_cold | 78.715 | 83.405 | met on the schematic |
 | Decision time for a 100 uV input of either sign | at most 20 | 3.123 | ns | slow_cold | 0.97496 | 3.123 | met on the schematic |
-| Supply ramp to settled integrator common modes | at most 20 | 8.5405 | us | fast_hot | 5.0606 | 8.5405 | met on the schematic |
-| Least phase margin of the bias servo and gain-booster loops | at least 55 | 68.29 | deg | fast_hot | 68.29 | 71.699 | met |
-| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 | 100.62 | dB | typical | 100.62 | 101.65 | met on the schematic |
-| Decimated output shift from its value at nominal capacitances | at most 0.2 | 0.0146 | % FS | fast_hot sample 2 | 0.0019 | 0.0146 | met on the schematic |
-| Model against transistors, decimated density | at most 1 | 0.0849 | % FS | fast_hot | 0.0332 | 0.0849 | met on the schematic |
+| Supply ramp to settled integrator common modes | at most 20 | 8.0491 | us | fast_hot | 5.066 | 8.0491 | met on the schematic |
+| Least phase margin of the bias servo and gain-booster loops | at least 55 | 68.172 | deg | fast_hot | 68.172 | 71.66 | met on the schematic |
+| Dynamic range in 1 kHz, noise estimated from .noise | at least 78 | 100.92 | dB | typical | 100.92 | 101.87 | met on the schematic |
+| Decimated output shift from its value at nominal capacitances | at most 0.2 | 0.0196 | % FS | fast_hot sample 5 | 0.0001 | 0.0196 | met on the schematic |
+| Model against transistors, decimated density | at most 1 | 0.0847 | % FS | fast_hot | 0.0332 | 0.0847 | met on the schematic |
 | Self-checking calibration bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.85 | ns | typical | 598.85 | 598.85 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.0906 | ns | typical | 0.0906 | 0.0906 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.94 | ns | typical | 598.94 | 598.94 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.0931 | ns | typical | 0.0931 | 0.0931 | met |
 | Routing violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Dynamic range in 1 kHz, stretch | at least 84 | 100.62 | dB | typical | 100.62 | 101.65 | met on the schematic (stretch) |
-| Target-node interference rejection, pair 1% apart | at least 60 | 60.75 | dB | typical | 60.75 | 60.81 | met on the schematic (stretch) |
+| Dynamic range in 1 kHz, stretch | at least 84 | 100.92 | dB | typical | 100.92 | 101.87 | met on the schematic (stretch) |
+| Target-node interference rejection, pair 1% apart | at least 60 | 60.75 | dB | typical | 60.75 | 60.78 | met on the schematic (stretch) |
 | Decimated density error with the paired random swap, forced zoom code, 128 cycles | at most 1 | 0.0922 | % FS | typical code=10 csig=6p cstand=2p swaprnd=1 | 0.0922 | 0.0922 | met on the schematic |
 | Decimated density error at forced code 0, no standoff, largest sensor | at most 1 | 0.2436 | % FS | fast_hot code=0 csig=6p cstand=0p | 0.1253 | 0.2436 | met on the schematic |
+| PB1 servo phase margin, broken at the gate of XA1, with the converter's PB1 loads | at least 55 | 68.172 | deg | fast_hot | 68.172 | 83.298 | met on the schematic |
 | Least time from a swap or drive-polarity change at the switches to the P2 falling or P1 rising edge | at least 5 | 8.868 | ns | slow_cold | 8.868 | 9.606 | met on the schematic |
 | Target-node interference rejection, pair 1% apart, periodic swap | at least 60 | 36.6 | dB | typical | 36.6 | 36.6 | missed on the schematic (stretch) |
 
