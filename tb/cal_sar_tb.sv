@@ -544,6 +544,7 @@ module cal_sar_tb;
     initial begin : release_without_clock
         int late_misses;
         int late_unknown;
+        bit late_passed;
         late_misses = 0;
         late_unknown = 0;
         #100 late_rst_n = 1'b0;
@@ -558,12 +559,13 @@ module cal_sar_tb;
             #485 late_clk = 1'b0;
             #10;
         end
-        if (late_unknown != 0 || late_misses != 0)
+        late_passed = (late_unknown == 0 && late_misses == 0);
+        if (!late_passed) begin
             $display("miss: release without a clock edge: %0d of 200 cycles with an unknown output, swap mode wrong in %0d",
                      late_unknown, late_misses);
-        $display("case %-22s %s", "release_without_clock", (late_unknown == 0 && late_misses == 0) ? "pass" : "FAIL");
-        if (late_unknown != 0 || late_misses != 0)
             failures++;
+        end
+        $display("case %-22s %s", "release_without_clock", late_passed ? "pass" : "FAIL");
         unknown_outputs += late_unknown;
         late_finished = 1'b1;
     end
