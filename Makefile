@@ -4,7 +4,6 @@
 
 IVERILOG = iverilog -g2012 -Wall
 CONFIG   = signoff/thefloatcdc.toml
-CONFIGS  = signoff/thefloatcdc.toml signoff/pairs.toml signoff/integ1.toml
 JOBS    ?= $(shell nproc)
 
 all: build/cal_sar.vvp layout
@@ -41,14 +40,22 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# The configurations run side by side, each with the same core limit, so
-# that the tail of one does not leave the cores idle. Each log is printed
-# whole once its run ends, and the pending list whatever the verdicts.
+# The configurations run side by side. thefloatcdc holds the critical path
+# (its rows, then its planted faults), so it may keep half again as many
+# simulations as there are cores: its own rows, which signoff starts after
+# every locked row, then start while the calibration runs still hold the
+# cores, and each of its three faults gets a third of the limit, enough for
+# the three corners of the agreement row at once. pairs keeps two runs and
+# integ1 one, which fill the cores that thefloatcdc leaves idle. Each log is
+# printed whole once its run ends, and the pending list whatever the verdicts.
+CHECK_JOBS = signoff/thefloatcdc.toml:$(shell echo $$(( $(JOBS) * 3 / 2 ))) signoff/pairs.toml:2 signoff/integ1.toml:1
+CONFIGS    = $(foreach entry,$(CHECK_JOBS),$(firstword $(subst :, ,$(entry))))
+
 check: test
 	@mkdir -p build/check; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1 & \
+	for entry in $(CHECK_JOBS); do \
+	  config=$${entry%%:*}; jobs=$${entry##*:}; name=$$(basename $$config .toml); \
+	  signoff run -j $$jobs $$config > build/check/$$name.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
