@@ -707,3 +707,68 @@ whose folders were not read.
      - 17
      - 90 s, flow
      - 556 s
+
+The landing CI run of the same tree did not end within CI's 7200 s (failures, section 8.2).
+
+9 Job limits of make check
+==========================
+
+In the local run of commit 8d2436e every configuration ran with a limit of eight simulations. The file times of its
+run folders show about 44,200 core-seconds of simulation, 5530 s of the eight cores, in a span of 6764 s. The rest
+was a tail: the own density rows of signoff/thefloatcdc.toml, which signoff starts after every locked row, ran from
+4429 s to 5800 s with three to six simulations on the machine, and each of the three planted faults, which may use a
+third of the configuration's limit, ran the three corners of the agreement row in two waves, from 5800 s to 6764 s.
+
+``make check`` now gives signoff/thefloatcdc.toml a limit of one and a half simulations a core (12 on eight cores),
+signoff/pairs.toml two and signoff/integ1.toml one. The local ``.ci/run`` of commit f7db09b (fresh clone, started
+13:52 UTC on 2026-12-24, nothing else on the machine) passed in 6182 s, with every row's figure as in the run of commit
+8d2436e. The checks of signoff/thefloatcdc.toml took 5550 s for the spec and 606 s for the faults, and
+signoff/pairs.toml 4612 s for its spec. The table below is the output of ``python3 scripts/run_times.py build/signoff``
+on that run; a run's wall time counts from its oldest .cmd file to its newest file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 26 16
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - calibration
+     - 9
+     - 3,047 s
+     - 25,413 s
+   * - modulator, signoff/thefloatcdc.toml
+     - 10
+     - 2,265 s
+     - 20,051 s
+   * - modulator, signoff/pairs.toml
+     - 3
+     - 2,488 s
+     - 6,961 s
+   * - model (nominal and ten samples a corner)
+     - 33
+     - 493 s
+     - 6,927 s
+   * - agreement, in the two circuit faults' copies
+     - 6
+     - 600 s
+     - 3,450 s
+   * - agreement
+     - 3
+     - 1,036 s
+     - 3,025 s
+   * - swap_window, startup, comparator
+     - 9
+     - 342 s, swap_window
+     - 2,469 s
+   * - interference, flow, integ1 ota1, loops, ota1, ota2, logic, logic in the logic fault's copy
+     - 18
+     - 190 s, flow
+     - 1,021 s
+
+With up to 16 simulations on the eight cores each run took longer, but the cores were held for 44,442 core-seconds,
+5555 s of the eight cores, in a span of 6152 s: the idle part fell from about 1240 s to about 600 s of the eight
+cores. Most of what is left is the own rows' tail, which started at 3698 to 3783 s, after the 33 model runs, and the
+fault wave of about 600 s. The CPU of the converter decks themselves, the pending row simulation_speed, is unchanged;
+at about 44,000 core-seconds CI cannot end in much less than 5600 s on eight cores whatever the job limits.

@@ -199,7 +199,7 @@ The times are the starts of the edges within the cycle.
 ===============
 
 The table below holds every row of the specification, with the worst value over the corners and conditions of the
-local CI run of commit 8d2436e (fresh clone, 2026-12-24). The margin is the distance of the worst value from the nearer
+local CI run of commit f7db09b (fresh clone, 2026-12-24). The margin is the distance of the worst value from the nearer
 limit, negative when the row is unmet. The source column tells whether a value comes from the model, from the
 schematic or from the extracted layout. A row whose bench simulates a cell from its schematic is marked schematic even
 where integ1 in it is extracted. The logic rows are marked configured netlists and come from RTL in Icarus and from the
@@ -225,7 +225,7 @@ the larger residual. DONE rises 164 us after RSTN, and CODE[4:0] holds the locke
 With FORCE high the zoom code follows FCODE[4:0] at once, the integrators are held in reset while RSTN is low, and DONE
 stays low. Because the logic outputs follow these pins without a clock, RSTN and FORCE must change between cycles.
 
-The calibration runs of the local CI run of commit 8d2436e are listed in the table below, on transistors with the logic
+The calibration runs of the local CI run of commit f7db09b are listed in the table below, on transistors with the logic
 acting through d_cosim. The minimum sensor is 0.6 pF.
 
 .. list-table::
@@ -315,7 +315,7 @@ cstand = 2p and code 10, with integ1 extracted. The specification allows 2 mW at
      - Run
    * - typical
      - 0.40179 mW
-     - local CI run of commit 8d2436e
+     - local CI run of commit f7db09b
    * - typical
      - 0.401 mW
      - ``signoff sim`` on the tree of commit 371bd61 (integ1 layout, section 4)
@@ -553,31 +553,31 @@ section 4.
 11 Main curves
 ==============
 
-The curves below are drawn by ``scripts/plots.py`` from the local CI run of commit 8d2436e (fresh clone, 2026-12-24), and each figure names its run in its lower
+The curves below are drawn by ``scripts/plots.py`` from the local CI run of commit f7db09b (fresh clone, 2026-12-24), and each figure names its run in its lower
 edge. They are made again from a run folder as
 
-    python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name "local CI run of commit 8d2436e (fresh clone, 2026-12-24)"
+    python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name "local CI run of commit f7db09b (fresh clone, 2026-12-24)"
 
 .. figure:: plots/density.png
 
    Decimated density over 128 cycles with the zoom code forced, measured and expected, and its error in % FS, against
-   C_x = csig + cstand + 1 pF of pin at the three corners, from every modulator run of the local CI run of commit 8d2436e (fresh clone, 2026-12-24) (schematic,
+   C_x = csig + cstand + 1 pF of pin at the three corners, from every modulator run of the local CI run of commit f7db09b (fresh clone, 2026-12-24) (schematic,
    integ1 extracted).
 
 .. figure:: plots/model_spectrum.png
 
-   Bitstream power spectrum of the model at typical, with parameters from the model bench of the local CI run of commit 8d2436e (fresh clone, 2026-12-24), 2^18
+   Bitstream power spectrum of the model at typical, with parameters from the model bench of the local CI run of commit f7db09b (fresh clone, 2026-12-24), 2^18
    cycles and seed 1, at the worst point of the dynamic range table (density and swap mode in the title) with the
    worst sample's OTA1 offset. The 1 kHz band is shaded, and dr_db in the title is the figure of that bench.
 
 .. figure:: plots/calibration.png
 
-   Zoom code and DONE against time in the calibration run at typical with 2.5 pF of standoff of the local CI run of commit 8d2436e (fresh clone, 2026-12-24), on
+   Zoom code and DONE against time in the calibration run at typical with 2.5 pF of standoff of the local CI run of commit f7db09b (fresh clone, 2026-12-24), on
    transistors with the logic. Time counts from the start of the 2 us supply ramp, at whose end RSTN is released.
 
 .. figure:: plots/ota1_loop_gain.png
 
-   OTA1 loop gain with P1 loads at typical, from the ota1 bench of the local CI run of commit 8d2436e (fresh clone, 2026-12-24), integ1 extracted and the bias block
+   OTA1 loop gain with P1 loads at typical, from the ota1 bench of the local CI run of commit f7db09b (fresh clone, 2026-12-24), integ1 extracted and the bias block
    a schematic. The dashed line marks the loop crossing, where the phase margin is read.
 
 .. figure:: integ1_layout.png

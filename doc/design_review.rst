@@ -213,3 +213,10 @@ specification, and those marked "third round" from a reading of the modes added 
      - minor
      - Stated in datasheet section 4 and README sections 2 and 5.
      - documents only
+   * - S6
+     - With one core limit for all three configurations, thefloatcdc's own rows and its faults ran last on a few cores,
+       and the landing CI run went past its 120 minutes.
+     - major
+     - ``make check`` gives thefloatcdc one and a half simulations a core, pairs two runs and integ1 one; the converter
+       time-outs allow for the load (failures, section 8.2).
+     - CI wall time, and the run folders' times by scripts/run_times.py (CPU budget)

@@ -429,3 +429,24 @@ the entry says otherwise.
    simulations on the eight cores while the pairs configuration held six runs, the thirteen modulator runs took 2703
    to 2833 s of wall each, close to the bench's 50-minute limit.
 
+
+8.2 CI over its 120-minute limit
+   The local CI run of commit 8d2436e passed in 6799 s, but the landing CI run of the same tree did not end within
+   CI's 7200 s. The run folders of the local run (first and last file of each) show where the wall time went:
+
+   - every core was held for the first 4600 s, with eleven simulations at once for the first 2000 s;
+   - the three runs of the own density rows, which signoff starts after every locked row, ran from 4429 s to 5800 s,
+     with three to six simulations on the eight cores;
+   - the planted faults ran last, from 5800 s to 6764 s. Each fault's run may use a third of the configuration's
+     simulation limit, two of eight, so each fault ran the three corners of the agreement row in two waves of about
+     480 s, with two to four simulations on the machine.
+
+   Counted from the same folders, the run held about 44,200 core-seconds, 5530 s of the eight cores, so about 1200 s
+   of the 6764 s were cores left idle in the tail. The fix is in the job limits of ``make check``, not in the decks:
+   thefloatcdc may hold one and a half simulations a core (12 on eight), which starts its own rows while the
+   calibration runs still hold the cores and lets each fault run its three corners at once; pairs keeps two runs and
+   integ1 one. With up to 15 simulations on the cores at first, the modulator and calibration time-outs are raised to
+   90 and 100 minutes. The local CI run of commit f7db09b, with the same decks, passed in 6182 s with the same figures:
+   spec check of thefloatcdc 5550 s, its faults 606 s. It held 44,442 core-seconds, 5555 s of the eight cores, so
+   about 600 s of its span were still idle cores, now mostly the own rows' tail (CPU budget, section 9). The cost of
+   a converter cycle, about 10 s of CPU under load, is unchanged and stays the pending row simulation_speed.

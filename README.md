@@ -35,24 +35,25 @@ The bit density is mu = (C_x - C_zoom) / C_fb = 2p - 1, with p the fraction of o
 
 ## 2 Results
 
-The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit 8d2436e, 2026-12-24,
-on eight cores, 6799 s in all, with the three configurations run side by side (spec check of thefloatcdc 5804 s, its
-faults 965 s). The three planted faults of thefloatcdc and the layout fault of integ1 were caught.
-signoff/thefloatcdc.toml ended SIGNOFF PASS, signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and
-signoff/integ1.toml SIGNOFF PASS. integ1 is simulated from its C-only extraction and every other block from its
-schematic with estimated wire loads, with the logic acting through d_cosim. The model rows come from the Python model
-(model/floatcdc.py), whose parameters the model bench takes from block runs at the same corner (integ1 extracted); the
-noise of the clocked circuit is an estimate from .noise. The dynamic range is the worst over 13 densities in both swap
-modes at the worst mismatch sample's OTA1 offset, and the interference rejection row is taken with the paired random
-swap. The agreement row compares the model with the whole converter on transistors, whose density is taken from the
-first integrator's charge balance over 24 cycles. The density rows take one sinc3 output of three 43-bit boxcars (127
-taps) over the counted bits, and the OTA1 phase margin is taken with 13 pF of electrode and 6.2 pF of zoom on each
-summing node, so a smaller sensor leaves less margin. The loops row is the least of the PB1 servo, broken at the gate
-of XA1 with both integrators on PB1, and the four gain boosters. The logic rows come from Icarus and from the kit's
-stock OpenROAD flow. The rows after the locked ones (density with the paired swap, density at code 0, servo margin,
-swap window, periodic interference) are the project's own. Every open item is listed in signoff/pending. CI takes
-longer than the specification's 30-minute aim, because the calibration rows run on transistors, and longer than the 80
-minutes planned for it (CPU budget, section 7).
+The tables below are spec/table.md of the CI run named here: `.ci/run` on a fresh clone of commit f7db09b, 2026-12-24,
+on eight cores, 6182 s in all, with the three configurations run side by side (spec check of thefloatcdc 5550 s, its
+faults 606 s; pairs 4612 s). Every row's figure equals that of the local CI run of commit 8d2436e, whose decks were
+the same. The three planted faults of thefloatcdc and the layout fault of integ1 were caught. signoff/thefloatcdc.toml
+ended SIGNOFF PASS, signoff/pairs.toml SIGNOFF OPEN (only its pending row open) and signoff/integ1.toml SIGNOFF PASS.
+integ1 is simulated from its C-only extraction and every other block from its schematic with estimated wire loads,
+with the logic acting through d_cosim. The model rows come from the Python model (model/floatcdc.py), whose parameters
+the model bench takes from block runs at the same corner (integ1 extracted); the noise of the clocked circuit is an
+estimate from .noise. The dynamic range is the worst over 13 densities in both swap modes at the worst mismatch
+sample's OTA1 offset, and the interference rejection row is taken with the paired random swap. The agreement row
+compares the model with the whole converter on transistors, whose density is taken from the first integrator's charge
+balance over 24 cycles. The density rows take one sinc3 output of three 43-bit boxcars (127 taps) over the counted
+bits, and the OTA1 phase margin is taken with 13 pF of electrode and 6.2 pF of zoom on each summing node, so a smaller
+sensor leaves less margin. The loops row is the least of the PB1 servo, broken at the gate of XA1 with both
+integrators on PB1, and the four gain boosters. The logic rows come from Icarus and from the kit's stock OpenROAD
+flow. The rows after the locked ones (density with the paired swap, density at code 0, servo margin, swap window,
+periodic interference) are the project's own. Every open item is listed in signoff/pending. CI takes longer than the
+specification's 30-minute aim, because the calibration rows run on transistors, and longer than the 80 minutes planned
+for it (CPU budget, sections 7 and 9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -178,6 +179,7 @@ Longer sweeps run outside CI and their results are recorded in doc/:
 | `make flow` | the logic through the stock OpenROAD flow into build/flow (also the CI bench "flow") | section 2 |
 | `python3 scripts/datasheet_table.py build/signoff/thefloatcdc --integ1 build/signoff/integ1 --pairs build/signoff/pairs --run-name NAME` | the datasheet's specification table from a signoff run | doc/datasheet_table.rst |
 | `python3 scripts/plots.py build/signoff/thefloatcdc doc/plots --run-name NAME` | the datasheet's curves from a signoff run | doc/plots/ |
+| `python3 scripts/run_times.py build/signoff` | the wall time of each run folder of a finished `make check`, and the cores it held | doc/cpu_budget.rst |
 | `make speed-pair` | the modulator and calibration decks at the strict and the CI simulator settings | doc/cpu_budget.rst |
 | `make calibration-sweep` | the calibration deck at ten standoffs between the locked ones, at slow_cold and fast_hot | doc/cpu_budget.rst |
 
@@ -187,7 +189,8 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 slow_cold and fast_hot corners and holds each figure to the specification's limits in the locked files
 signoff/thefloatcdc.limits.toml, signoff/integ1.limits.toml and signoff/pairs.limits.toml. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
-prints. `make check` runs the three configurations side by side, each allowed every core.
+prints. `make check` runs the three configurations side by side: thefloatcdc, which holds the critical path, with up to
+one and a half simulations a core, pairs with two runs and integ1 with one (failures, section 8.2).
 
 The tools used are listed below, with the versions the results were made with.
 
