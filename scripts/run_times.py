@@ -22,7 +22,7 @@ from pathlib import Path
 
 
 def runs(root):
-    """(configuration, bench, run folder, start, end) of every run folder."""
+    """(configuration, bench, start, end) of every run folder."""
     found = []
     for config in sorted(path for path in root.iterdir() if path.is_dir()):
         folders = list(config.glob("spec/*/*")) + list(config.glob("faults/*/run/spec/*/*"))
@@ -35,7 +35,7 @@ def runs(root):
             end = max(path.stat().st_mtime for path in files)
             fault = "/faults/" in str(folder)
             bench = folder.parent.name + (" (faults)" if fault else "")
-            found.append((config.name, bench, folder, start, end))
+            found.append((config.name, bench, start, end))
     if not found:
         raise SystemExit(f"run_times.py: no run folder under {root}")
     return found
@@ -49,7 +49,7 @@ def main(argv):
     found = runs(root)
 
     benches = collections.defaultdict(list)
-    for config, bench, _, start, end in found:
+    for config, bench, start, end in found:
         benches[(config, bench)].append(end - start)
     print(f"{'configuration':14s} {'bench':28s} {'runs':>5s} {'longest s':>10s} {'all runs s':>11s}")
     for (config, bench), times in sorted(benches.items(), key=lambda item: -sum(item[1])):
