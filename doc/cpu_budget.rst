@@ -708,7 +708,8 @@ whose folders were not read.
      - 90 s, flow
      - 556 s
 
-The landing CI run of the same tree did not end within CI's 7200 s (failures, section 8.2).
+The landing CI run of commit 38766fb, which differs from commit 8d2436e only in documents, the pending list, a comment of
+benches/loops.sp and the logic testbench, did not end within CI's 7200 s (failures, section 8.2).
 
 9 Job limits of make check
 ==========================

@@ -431,8 +431,9 @@ the entry says otherwise.
 
 
 8.2 CI over its 120-minute limit
-   The local CI run of commit 8d2436e passed in 6799 s, but the landing CI run of the same tree did not end within
-   CI's 7200 s. The run folders of the local run (first and last file of each) show where the wall time went:
+   The local CI run of commit 8d2436e passed in 6799 s, but the landing CI run of commit 38766fb, which differs from
+   it only in documents, the pending list, a comment of benches/loops.sp and the logic testbench, did not end
+   within CI's 7200 s. The run folders of the local run (first and last file of each) show where the wall time went:
 
    - every core was held for the first 4600 s, with eleven simulations at once for the first 2000 s;
    - the three runs of the own density rows, which signoff starts after every locked row, ran from 4429 s to 5800 s,
